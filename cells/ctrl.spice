@@ -1,0 +1,65 @@
+.subckt ctrl CLK CE WE TM_WW A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE
++ AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
++ WLEN RWLEN PRE EQ_N WEN WDEN WWEN WWEN_N RPRE_N VDD VSS
+
+* CLOCK BUFFERS
+* The latch gate comes off one inverter and the access path off two gates more, so the latches
+* are closed before WLEN can rise.
+xclkn   clk_n   CLK     VDD VSS sg13g2_inv_4
+xclkb   clk_b   clk_n   VDD VSS sg13g2_inv_2
+
+* INPUT LATCHES
+* Open while CLK is low, so every latch is rewritten in every low phase and needs no reset.
+xlce    ce_r    CE      clk_n VDD VSS sg13g2_dlhq_1
+xlwe    we_r    WE      clk_n VDD VSS sg13g2_dlhq_1
+xltm    tm_r    TM_WW   clk_n VDD VSS sg13g2_dlhq_1
+xla0    AR0     A0      clk_n VDD VSS sg13g2_dlhq_1
+xla1    AR1     A1      clk_n VDD VSS sg13g2_dlhq_1
+xla2    AR2     A2      clk_n VDD VSS sg13g2_dlhq_1
+xla3    AR3     A3      clk_n VDD VSS sg13g2_dlhq_1
+xld0    DR0     D0      clk_n VDD VSS sg13g2_dlhq_1
+xld1    DR1     D1      clk_n VDD VSS sg13g2_dlhq_1
+xld2    DR2     D2      clk_n VDD VSS sg13g2_dlhq_1
+xld3    DR3     D3      clk_n VDD VSS sg13g2_dlhq_1
+xld4    DR4     D4      clk_n VDD VSS sg13g2_dlhq_1
+xld5    DR5     D5      clk_n VDD VSS sg13g2_dlhq_1
+xld6    DR6     D6      clk_n VDD VSS sg13g2_dlhq_1
+xld7    DR7     D7      clk_n VDD VSS sg13g2_dlhq_1
+xld8    DR8     D8      clk_n VDD VSS sg13g2_dlhq_1
+xld9    DR9     D9      clk_n VDD VSS sg13g2_dlhq_1
+xld10   DR10    D10     clk_n VDD VSS sg13g2_dlhq_1
+xld11   DR11    D11     clk_n VDD VSS sg13g2_dlhq_1
+xld12   DR12    D12     clk_n VDD VSS sg13g2_dlhq_1
+xld13   DR13    D13     clk_n VDD VSS sg13g2_dlhq_1
+xld14   DR14    D14     clk_n VDD VSS sg13g2_dlhq_1
+xld15   DR15    D15     clk_n VDD VSS sg13g2_dlhq_1
+
+* READ-DONE LATCH
+* done = CLK & (SAE | done), so a low clock always clears it, even while SAE is still high.
+xdonen  done_n  SAE done clk_b VDD VSS sg13g2_o21ai_1
+xdone   done    done_n  VDD VSS sg13g2_inv_1
+
+* ACCESS PHASE
+xacc    acc     clk_b ce_r VDD VSS sg13g2_and2_1
+xwen    wen_i   acc we_r VDD VSS sg13g2_and2_1
+xrdn    rd_n    we_r done VDD VSS sg13g2_nor2_1
+xwlenn  wlen_n  acc wlen_or VDD VSS sg13g2_nand2_1
+xwlor   wlen_or we_r rd_n VDD VSS sg13g2_or2_1
+xwlen   WLEN    wlen_n  VDD VSS sg13g2_inv_2
+xrwlen  RWLEN   acc rd_n VDD VSS sg13g2_and2_1
+
+* PRECHARGE
+xpre    PRE     wlen_n  VDD VSS sg13g2_buf_4
+xeq     EQ_N    WLEN    VDD VSS sg13g2_buf_4
+xrpre   RPRE_N  clk_b   VDD VSS sg13g2_buf_2
+
+* WRITE ENABLES
+* Both write enables follow WEN, which is gated by the high phase of CLK.
+xtmn    tm_n    tm_r    VDD VSS sg13g2_inv_1
+xwden   wden_i  wen_i tm_n VDD VSS sg13g2_and2_1
+xwwen   wwen_i  wen_i tm_r VDD VSS sg13g2_and2_1
+xwenb   WEN     wen_i   VDD VSS sg13g2_buf_4
+xwdenb  WDEN    wden_i  VDD VSS sg13g2_buf_4
+xwwenb  WWEN    wwen_i  VDD VSS sg13g2_buf_4
+xwwennb WWEN_N  wwen_i  VDD VSS sg13g2_inv_4
+.ends ctrl
