@@ -18,6 +18,18 @@ xhigh VDD WL VDD VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u p
 xlow VDD WL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
 .ends wlload
 
+* SAE LOAD
+* every gate on SAE in one sense amplifier, with its channel at the level it idles at
+.subckt saeload SAE VDD VSS
+xpiso VDD SAE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpisob VDD SAE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnfoot VSS SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpsaen sae_n SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xnsaen sae_n SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xpqb VDD sae_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xnqb VSS SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+.ends saeload
+
 vdd vdd 0 {vdd}
 
 * STIMULUS
@@ -38,16 +50,19 @@ xba a a_in vdd 0 sg13g2_buf_2
 xdonen done_n sae done clk vdd 0 sg13g2_o21ai_1
 xdone done done_n vdd 0 sg13g2_inv_1
 xrdn rd_n we done vdd 0 sg13g2_nor2_1
-xwlor wlen_or we rd_n vdd 0 sg13g2_or2_1
-xwlenn wlen_n clk wlen_or vdd 0 sg13g2_nand2_1
+xwlenn wlen_n we done_n clk vdd 0 sg13g2_o21ai_1
 xwlen wlen wlen_n vdd 0 sg13g2_inv_2
 xrwlen rwlen clk rd_n vdd 0 sg13g2_and2_1
-xpre pre wlen_n vdd 0 sg13g2_buf_4
-xeq eq_n wlen vdd 0 sg13g2_buf_4
+xpdly1 pre_d1 wlen_n vdd 0 sg13g2_buf_1
+xpdly2 pre_d2 pre_d1 vdd 0 sg13g2_buf_1
+xpren pre_n wlen_n pre_d2 vdd 0 sg13g2_nand2_2
+xpre pre pre_n vdd 0 sg13g2_inv_4
+xeq eq_n pre_n vdd 0 sg13g2_buf_4
 xrpre rpre_n clk vdd 0 sg13g2_buf_2
 xweni wen_i clk we vdd 0 sg13g2_and2_1
 xwen wen wen_i vdd 0 sg13g2_buf_4
-xwden wden wen_i vdd 0 sg13g2_buf_4
+xwdeni wden_i wlen wen_i vdd 0 sg13g2_and2_1
+xwden wden wden_i vdd 0 sg13g2_buf_4
 
 * TIMER AND REPLICA COLUMN
 xtimer rwlen rbl rwl sae vdd 0 timer
@@ -148,23 +163,23 @@ xcbl bl 0 cparasitic c=10f
 xcblb blb 0 cparasitic c=10f
 
 * SENSE AMPLIFIERS
-* The other 15 load SAE as in the macro.
-xsa bl blb sae q vdd 0 senseamp
-xsal1 vdd vdd sae ql1 vdd 0 senseamp
-xsal2 vdd vdd sae ql2 vdd 0 senseamp
-xsal3 vdd vdd sae ql3 vdd 0 senseamp
-xsal4 vdd vdd sae ql4 vdd 0 senseamp
-xsal5 vdd vdd sae ql5 vdd 0 senseamp
-xsal6 vdd vdd sae ql6 vdd 0 senseamp
-xsal7 vdd vdd sae ql7 vdd 0 senseamp
-xsal8 vdd vdd sae ql8 vdd 0 senseamp
-xsal9 vdd vdd sae ql9 vdd 0 senseamp
-xsal10 vdd vdd sae ql10 vdd 0 senseamp
-xsal11 vdd vdd sae ql11 vdd 0 senseamp
-xsal12 vdd vdd sae ql12 vdd 0 senseamp
-xsal13 vdd vdd sae ql13 vdd 0 senseamp
-xsal14 vdd vdd sae ql14 vdd 0 senseamp
-xsal15 vdd vdd sae ql15 vdd 0 senseamp
+* The other 15 columns load SAE with the gates of their sense amplifiers.
+xsa bl blb sae wen q vdd 0 senseamp
+xsal1 sae vdd 0 saeload
+xsal2 sae vdd 0 saeload
+xsal3 sae vdd 0 saeload
+xsal4 sae vdd 0 saeload
+xsal5 sae vdd 0 saeload
+xsal6 sae vdd 0 saeload
+xsal7 sae vdd 0 saeload
+xsal8 sae vdd 0 saeload
+xsal9 sae vdd 0 saeload
+xsal10 sae vdd 0 saeload
+xsal11 sae vdd 0 saeload
+xsal12 sae vdd 0 saeload
+xsal13 sae vdd 0 saeload
+xsal14 sae vdd 0 saeload
+xsal15 sae vdd 0 saeload
 xcsae sae 0 cparasitic c=10f
 xqload q_n q vdd 0 sg13g2_inv_1
 xcq q 0 cparasitic c=10f
@@ -180,7 +195,7 @@ xcq q 0 cparasitic c=10f
 .control
 set num_threads=1
 save vdd clk sae bl blb q
-tran 100p 160n
+tran 0.5n 160n
 let half = v(vdd)[0]/2
 let bits_correct = 0
 let split_mv = 10000

@@ -26,10 +26,12 @@ set num_threads=1
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vmacro) v(xdut.wl7)
 tran 0.5n 162n
 
-* ENERGY FROM RISING EDGE TO RISING EDGE
-* Cycle 3 writes 0xffff over 0x0000, so every bit flips, and cycle 4 reads it back.
-meas tran charge_write integ i(vmacro) from=110n to=130n
-meas tran charge_read integ i(vmacro) from=130n to=150n
+* ENERGY OF EACH ACCESS
+* Each access is charged from the input change that sets it up, 1 ns after the falling edge
+* before it, to the input change of the next access. Cycle 3 writes 0xffff over 0x0000, so
+* every data latch and every bit flips, and cycle 4 reads it back.
+meas tran charge_write integ i(vmacro) from=100.95n to=120.95n
+meas tran charge_read integ i(vmacro) from=120.95n to=140.95n
 let supply = v(vdd)[length(time) - 1]
 let write_pj = -charge_write * supply * 1e12
 let read_pj = -charge_read * supply * 1e12

@@ -83,7 +83,7 @@ xcol3 BL3 BLB3 WL D_ZERO PRE EQ_N WEN WDEN WWEN WWEN_N VDD 0 column lpu_qb=0.52u
 set num_threads=1
 save v(VDD) v(xcol0.xdut.q) v(xcol0.xdut.qb) v(xcol1.xdut.q) v(xcol1.xdut.qb)
 + v(xcol2.xdut.q) v(xcol2.xdut.qb) v(xcol3.xdut.q) v(xcol3.xdut.qb) v(BL0) v(BLB0) v(BL1) v(BLB1)
-tran 20p 41n
+tran 0.1n 41n
 
 * STATE BEFORE AND AFTER
 meas tran q0_written find v(xcol0.xdut.q) at=20n

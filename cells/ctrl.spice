@@ -43,20 +43,28 @@ xdone   done    done_n  VDD VSS sg13g2_inv_1
 xacc    acc     clk_b ce_r VDD VSS sg13g2_and2_1
 xwen    wen_i   acc we_r VDD VSS sg13g2_and2_1
 xrdn    rd_n    we_r done VDD VSS sg13g2_nor2_1
-xwlenn  wlen_n  acc wlen_or VDD VSS sg13g2_nand2_1
-xwlor   wlen_or we_r rd_n VDD VSS sg13g2_or2_1
+* done_n goes straight into the wordline gate, two stages ahead of done and rd_n, so the
+* read wordline closes sooner and the bitlines swing less
+xwlenn  wlen_n  we_r done_n acc VDD VSS sg13g2_o21ai_1
 xwlen   WLEN    wlen_n  VDD VSS sg13g2_inv_2
 xrwlen  RWLEN   acc rd_n VDD VSS sg13g2_and2_1
 
 * PRECHARGE
-xpre    PRE     wlen_n  VDD VSS sg13g2_buf_4
-xeq     EQ_N    WLEN    VDD VSS sg13g2_buf_4
+* Precharge and equaliser turn off as soon as WLEN rises, but come back only after a delay
+* that covers the decoder, so they never fight a wordline that is still high.
+xpdly1  pre_d1  wlen_n  VDD VSS sg13g2_buf_1
+xpdly2  pre_d2  pre_d1  VDD VSS sg13g2_buf_1
+xpren   pre_n   wlen_n pre_d2 VDD VSS sg13g2_nand2_2
+xpre    PRE     pre_n   VDD VSS sg13g2_inv_4
+xeq     EQ_N    pre_n   VDD VSS sg13g2_buf_4
 xrpre   RPRE_N  clk_b   VDD VSS sg13g2_buf_2
 
 * WRITE ENABLES
 * Both write enables follow WEN, which is gated by the high phase of CLK.
 xtmn    tm_n    tm_r    VDD VSS sg13g2_inv_1
-xwden   wden_i  wen_i tm_n VDD VSS sg13g2_and2_1
+* WDEN waits for WLEN, which comes after the precharge gates and the equaliser are off,
+* and falls with wen_i ahead of them.
+xwden   wden_i  WLEN wen_i tm_n VDD VSS sg13g2_and3_1
 xwwen   wwen_i  wen_i tm_r VDD VSS sg13g2_and2_1
 xwenb   WEN     wen_i   VDD VSS sg13g2_buf_4
 xwdenb  WDEN    wden_i  VDD VSS sg13g2_buf_4

@@ -1,9 +1,13 @@
-.subckt senseamp BL BLB SAE Q VDD VSS
+.subckt senseamp BL BLB SAE WEN Q VDD VSS
 
 * ISOLATION
 * The latch nodes follow the bitlines, and so share their precharge, while SAE is low.
-xpiso sn SAE BL VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpisob snb SAE BLB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* WEN opens the path in every write, so the full bitline swing stays off the latch
+* and the detectors never sit at mid-rail.
+xpiso sn SAE sn_w VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpisob snb SAE snb_w VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpisow sn_w WEN BL VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpisowb snb_w WEN BLB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * LATCH
 * 1 um by 0.2 um pair, about 12 mV of offset sigma by the kit mismatch coefficients

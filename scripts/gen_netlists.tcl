@@ -94,7 +94,7 @@ puts $out "\n* COLUMNS"
 for {set c 0} {$c < $columns} {incr c} {
     puts $out "xpre$c bl$c blb$c pcb_bl$c pcb_blb$c eq_n VDD precharge"
     puts $out "xwd$c bl$c blb$c dr$c pre wen wden wwen wwen_n pcb_bl$c pcb_blb$c VDD VSS writedrv"
-    puts $out "xsa$c bl$c blb$c sae Q$c VDD VSS senseamp"
+    puts $out "xsa$c bl$c blb$c sae wen Q$c VDD VSS senseamp"
 }
 puts $out "xprer rbl rblb rpre_n rpre_n rpre_n VDD precharge"
 

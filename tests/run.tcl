@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test file. A failed test listed in tests/misses fails nothing but is printed;
-# any other failure, or a test file that does not run, fails.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+
+# KNOWN MISSES
+# A failed test listed in tests/misses is printed and fails nothing.
 set misses {}
 set listed [file join $root tests misses]
 if {[file exists $listed]} {

@@ -26,7 +26,7 @@ vsae sae_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 3.5n {vdd} 3.6n 0 5.5n 0 5.6n {vdd} 7n {
 + 9.5n 0 9.6n {vdd} 11n {vdd} 11.1n 0)
 xbsae sae sae_in vdd 0 sg13g2_buf_4
 
-xdut bl blb sae q vdd 0 senseamp
+xdut bl blb sae 0 q vdd 0 senseamp
 
 * OUTPUT LOAD
 xload qo q vdd 0 sg13g2_inv_1

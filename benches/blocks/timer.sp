@@ -115,22 +115,22 @@ xcbl bl 0 cparasitic c=10f
 xcblb blb 0 cparasitic c=10f
 
 * SENSE AMPLIFIERS
-xsa0 bl blb sae q0 vdd 0 senseamp
-xsa1 vdd vdd sae q1 vdd 0 senseamp
-xsa2 vdd vdd sae q2 vdd 0 senseamp
-xsa3 vdd vdd sae q3 vdd 0 senseamp
-xsa4 vdd vdd sae q4 vdd 0 senseamp
-xsa5 vdd vdd sae q5 vdd 0 senseamp
-xsa6 vdd vdd sae q6 vdd 0 senseamp
-xsa7 vdd vdd sae q7 vdd 0 senseamp
-xsa8 vdd vdd sae q8 vdd 0 senseamp
-xsa9 vdd vdd sae q9 vdd 0 senseamp
-xsa10 vdd vdd sae q10 vdd 0 senseamp
-xsa11 vdd vdd sae q11 vdd 0 senseamp
-xsa12 vdd vdd sae q12 vdd 0 senseamp
-xsa13 vdd vdd sae q13 vdd 0 senseamp
-xsa14 vdd vdd sae q14 vdd 0 senseamp
-xsa15 vdd vdd sae q15 vdd 0 senseamp
+xsa0 bl blb sae 0 q0 vdd 0 senseamp
+xsa1 vdd vdd sae 0 q1 vdd 0 senseamp
+xsa2 vdd vdd sae 0 q2 vdd 0 senseamp
+xsa3 vdd vdd sae 0 q3 vdd 0 senseamp
+xsa4 vdd vdd sae 0 q4 vdd 0 senseamp
+xsa5 vdd vdd sae 0 q5 vdd 0 senseamp
+xsa6 vdd vdd sae 0 q6 vdd 0 senseamp
+xsa7 vdd vdd sae 0 q7 vdd 0 senseamp
+xsa8 vdd vdd sae 0 q8 vdd 0 senseamp
+xsa9 vdd vdd sae 0 q9 vdd 0 senseamp
+xsa10 vdd vdd sae 0 q10 vdd 0 senseamp
+xsa11 vdd vdd sae 0 q11 vdd 0 senseamp
+xsa12 vdd vdd sae 0 q12 vdd 0 senseamp
+xsa13 vdd vdd sae 0 q13 vdd 0 senseamp
+xsa14 vdd vdd sae 0 q14 vdd 0 senseamp
+xsa15 vdd vdd sae 0 q15 vdd 0 senseamp
 xcsae sae 0 cparasitic c=10f
 
 .ic v(xcell15.q)=0 v(xcell15.qb)={vdd}

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. Each finding below was shown by a
+concrete case worked through the plan. The first review gave R1 to R10, the second gave S1 to S3.
+The table keeps the failing case, its severity, what was done about it, and the bench or run that
+covers it. Rows still open are also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A weak write whose bitline is clamped one PMOS threshold above ground leaves the access
+       device with almost no gate drive at 1.08 V, so a cell with a 4L pull-up never flips.
+     - fatal
+     - The weak leg pulls the bitline of the stored 1 with an NMOS sink that mirrors half the
+       current of a replica pull-up of twice the cell's length, with the wordline fully driven.
+     - ``weak_write`` at every corner with 100 seeds (rows ``weak_write_keep`` and
+       ``weak_write_flip``), and the 1L to 4L sweep in ``doc/notes/weak-write-boundary.md``.
+   * - R2
+     - With both precharges off in a weak write, the bitline of the stored 0 is discharged by the
+       cell and writes the old data back.
+     - fatal
+     - Each bitline has its own precharge gate, and during every write the bitline that stays
+       high keeps its precharge on.
+     - ``weak_write`` prints both bitline voltages of both data polarities at the end of the weak
+       write.
+   * - R3
+     - SAE ended the wordline, and the replica bitline recharged while CLK was still high, so the
+       read repeated several times in one cycle.
+     - serious
+     - A read-done latch in ``ctrl`` is set by SAE and cleared by the low clock, and the replica
+       column is precharged only in the low phase.
+     - ``function`` prints ``wl_pulses_fewest`` and ``energy`` prints ``read_wl_pulses``; both
+       must be 1.
+   * - R4
+     - A leakage run from an unknown state can leave a cell or latch metastable, or a write path on.
+     - serious
+     - The bench writes a checkerboard through the pins, then stops CLK low with CE low and
+       averages after 50 ns. Wordlines and write enables are gated by the high phase of CLK.
+     - ``leakage`` at ff_hot, with the node voltages of two cells printed beside the current.
+   * - R5
+     - A sampled row whose figure is the same in every seed is refused, so a working 0/1 bench fails.
+     - serious
+     - ``weak_write`` prints the healthy node's lowest and the defect node's highest voltage, and
+       ``column_read`` prints the bitline split at SAE, beside their counts.
+     - ``weak_write`` and ``column_read`` with their full sample counts.
+   * - R6
+     - A near-minimum cell has about 2.2 fF per storage node and misses 5 fC at fs_hot.
+     - serious
+     - The cell has a 0.5 um pull-up, 1.0 um pull-down and 0.6 um access device, sized for at
+       least 4 fF and 50 uA of pull-up current at fs_hot, with writes still winning at sf_cold.
+     - ``qcrit`` at every corner with 100 seeds (schematic only until the cell is drawn), and the
+       writes of ``function`` at sf_cold.
+   * - R7
+     - The function bench could take 25 to 50 minutes a corner, or 110 minutes with a 10 ps step.
+     - serious
+     - Input latches replace flip-flops and the macro decks use a 0.5 ns step. The function bench
+       was measured at about 130 points a cycle.
+     - The README gives the measured time of the function bench and of the whole signoff run.
+   * - R8
+     - A planted circuit fault aimed at a function row would rerun it at every corner and double
+       the CI time.
+     - serious
+     - Circuit faults will aim at the short single-corner rows (``access_time``, ``leakage``,
+       ``energy``). No fault is planted yet.
+     - Open, listed in ``signoff/pending``.
+   * - R9
+     - The periphery energy was budgeted at half its real value.
+     - minor
+     - Latches replace flip-flops. The energy row is still missed, see
+       ``doc/notes/energy-per-access.md``.
+     - ``energy`` at tt. Open, listed in ``signoff/pending``.
+   * - R10
+     - Writing both patterns before any read leaves only 256 bits to read.
+     - minor
+     - The bench writes the checkerboard, holds 100 ns of standby and reads every word, then does
+       the same with the inverse.
+     - ``function`` prints ``bits_correct`` out of 512.
+   * - S1
+     - No transistor bench drove the weak-write mode through TM_WW, so a ``ctrl`` that raised WWEN
+       without blocking WDEN would flip every healthy cell and pass every row. The column-slice
+       bench drives the enables itself.
+     - serious
+     - A whole-macro bench drives the pins alone. It writes a word, weak-writes its inverse and
+       reads it back for both data polarities, with a 4L pull-up on the q side of one cell and on
+       the qb side of another, and requires exactly those two bits to flip.
+     - Project row ``screen_pins`` (bench ``screen``) at tt.
+   * - S2
+     - The plan gave no setup or hold time. An address that changes just before the rising edge of
+       a write can open the old wordline with the write drivers on, and inputs that change just
+       after the edge can reach latches that are still open.
+     - serious
+     - The inputs have a setup time of 0.5 ns and a hold time of 0.3 ns to the rising edge of CLK.
+       The sequencer flow must use the same figures as output constraints when it is built.
+     - Project rows ``input_setup`` and ``input_hold`` (benches ``setup`` and ``hold``) at ss_cold
+       and ff_hot. The flow constraint is open with the sequencer.
+   * - S3
+     - With one stored value the off-NMOS strike always hits the same node, so an asymmetric or
+       mismatched cell can pass on its stronger node.
+     - serious
+     - ``qcrit`` bisects both strike types with the cell storing 0 and storing 1, and reports the
+       lower charge of the two states for each type.
+     - ``qcrit`` prints the charge of each state beside ``qcrit_n_fc`` and ``qcrit_p_fc``.

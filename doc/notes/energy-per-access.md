@@ -1,0 +1,40 @@
+# Energy per access
+
+The energy row is missed. The first cut measured 4.44 pJ at tt (write 4.46 pJ, read 4.42 pJ) against the specification's 4 pJ, in the energy bench through `signoff sim` on the schematic.
+
+## Where the charge goes
+
+We split the macro supply in a copy of the energy run, one source for each kind of block, and integrated each over the write and the read cycle. The figures are in pC at 1.2 V, schematic, tt, no mismatch.
+
+| Block | Write, first cut | Read, first cut | Write, attempt 1 | Read, attempt 1 |
+|---|---|---|---|---|
+| ctrl | 1.15 | 0.88 | 1.65 | 0.87 |
+| rowdec | 0.20 | 0.20 | 0.20 | 0.20 |
+| timer | 0.00 | 0.52 | 0.00 | 0.53 |
+| array | 0.12 | 0.00 | 0.12 | 0.00 |
+| precharge | 1.34 | 1.03 | 1.54 | 1.06 |
+| writedrv | 0.19 | 0.24 | 0.20 | 0.24 |
+| senseamp | 0.71 | 0.81 | 0.00 | 0.84 |
+
+We found four causes.
+
+- In a write the sense amplifier's latch nodes followed the pulled bitline through the PMOS isolation devices and stopped near |Vtp|. The detector inverters sat at mid-rail for the whole high phase and drew about 0.7 pC per write.
+- The first window ran from one rising edge of CLK to the next. It left out the write's own input change, because the inputs change in the low phase before the edge, and 16 data latches with their write-driver loads take about 0.45 pC.
+- A read discharges the low bitline to ground. The cell reads about 200 uA at tt into about 52 fF of bitline, so the bitline is at 0.05 V 0.4 ns after the wordline rises. SAE comes 0.11 ns after the wordline, but the wordline only falls 0.6 ns after SAE, through the read-done latch, the access logic and the decoder.
+- The bitlines carry about 52 fF each, against the 30 fF of the plan's budget. A write restores one bitline a column from ground (about 1.0 pC) and a read does nearly the same.
+
+## Attempt 1
+
+- The sense amplifier got a second isolation device in series on each side, gated by WEN, so the write swing never reaches the latch.
+- WDEN is now the AND of WLEN, WEN and not TM_WW, so it rises after the precharge gates and the equaliser are off.
+- done_n drives the wordline gate directly (an o21ai in place of the NOR2, OR2 and NAND2), two stages shorter.
+- Each access is now charged from the input change that sets it up, 1 ns after the falling edge before it, to the input change of the next access.
+
+The sense amplifier's write charge went to zero, but the window now holds the data-latch toggles. The energy bench at tt gave 4.47 pJ (write 4.45 pJ, read 4.49 pJ), schematic, `signoff sim`. The row stays missed and is listed in `signoff/pending`.
+
+## Next attempts
+
+The read bitline swing is set by the read current of a cell sized for critical charge, so closing the wordline a little sooner does not help. The bitline swings fully within 0.4 ns. Two changes are left to try.
+
+- A smaller bitline. The precharge devices, the full-write and weak-leg pull-downs and the isolation devices put about 8 um of junction on each bitline, and the 16 cells add 9.6 um.
+- A wordline kill at the driver, set by the replica detector, so the wordline closes within about 0.1 ns of SAE.
