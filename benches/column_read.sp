@@ -195,7 +195,10 @@ xcq q 0 cparasitic c=10f
 .control
 set num_threads=1
 save vdd clk sae bl blb q
-tran 0.5n 160n
+* The operating point of the whole column fails at ss_cold for some seeds, so the run starts from
+* the initial conditions with every other node at ground, and the low phase before the first edge
+* precharges the bitlines.
+tran 0.5n 160n uic
 let half = v(vdd)[0]/2
 let bits_correct = 0
 let split_mv = 10000

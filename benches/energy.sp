@@ -20,7 +20,9 @@ kunqcell energy: one 16-bit write and one 16-bit read
 vdd vdd 0 {vdd}
 vmacro vddm 0 {vdd}
 
-.options method=gear
+* At the default reltol the kit's models stop with a time step too small on the input edges of
+* the first write; 5e-4 runs through.
+.options method=gear reltol=5e-4
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vmacro) v(xdut.wl7)

@@ -19,7 +19,9 @@ kunqcell leakage: checkerboard written, then CE low and CLK stopped low
 vdd vdd 0 {vdd}
 vmacro vddm 0 {vdd}
 
-.options method=gear
+* At the default reltol the kit's models stop with a time step too small on the input edges of
+* the first write; 5e-4 runs through.
+.options method=gear reltol=5e-4
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vmacro) v(xdut.xarray.xr0c0.q) v(xdut.xarray.xr0c0.qb) v(xdut.xarray.xr1c0.q) v(xdut.xarray.xr1c0.qb)

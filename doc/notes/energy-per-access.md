@@ -30,11 +30,20 @@ We found four causes.
 - done_n drives the wordline gate directly (an o21ai in place of the NOR2, OR2 and NAND2), two stages shorter.
 - Each access is now charged from the input change that sets it up, 1 ns after the falling edge before it, to the input change of the next access.
 
-The sense amplifier's write charge went to zero, but the window now holds the data-latch toggles. The energy bench at tt gave 4.47 pJ (write 4.45 pJ, read 4.49 pJ), schematic, `signoff sim`. The row stays missed and is listed in `signoff/pending`.
+The sense amplifier's write charge went to zero, but the window now holds the data-latch toggles. The energy bench gave 4.47 pJ (write 4.45 pJ, read 4.49 pJ).
 
-## Next attempts
+## Attempt 2
 
-The read bitline swing is set by the read current of a cell sized for critical charge, so closing the wordline a little sooner does not help. The bitline swings fully within 0.4 ns. Two changes are left to try.
+The precharge and the equaliser came back two gate delays after WLEN fell, while the decoder still held the wordline high for four more. In both cycles the precharge fought the selected cell for about 0.15 ns. ctrl now turns them off at once when WLEN rises, but turns them on only after a two-buffer delay that covers the decoder. The energy bench gave 4.35 pJ (write 4.30 pJ, read 4.39 pJ), and the precharge share fell from 1.54 to 1.31 pC in the write and from 1.06 to 0.94 pC in the read.
 
-- A smaller bitline. The precharge devices, the full-write and weak-leg pull-downs and the isolation devices put about 8 um of junction on each bitline, and the 16 cells add 9.6 um.
-- A wordline kill at the driver, set by the replica detector, so the wordline closes within about 0.1 ns of SAE.
+## Attempt 3
+
+The write driver had an enable device under each data device, 32 gates of 2 um on WDEN, and steering devices of 2 um on D and D_N. Both data devices now share one 3 um enable device, and the steering devices are 1 um. The weak_write bench still kept the healthy cells and flipped the 4L cells at all five corners without mismatch. The energy bench gave 4.20 pJ (write 4.02 pJ, read 4.39 pJ), still above the specification's 4 pJ.
+
+All figures are from the energy bench at tt through `signoff sim`, schematic, without mismatch. The row stays listed in `signoff/pending` with 4.20 pJ.
+
+## What is left
+
+- The read discharges the low bitline fully, because the cell is sized for critical charge and reads about 200 uA. Closing the wordline sooner does not help unless it closes within about 0.1 ns of SAE, for example by a kill input at the wordline driver set by the replica detector.
+- WEN falls before the precharge returns, so each sense amplifier's latch node shares its charge with a bitline still at ground. Holding the isolation until the bitline is restored saves about 0.15 pC a write.
+- In a read, ctrl (0.91 pC), the sense amplifiers with Q (0.84 pC) and the timer with SAE (0.53 pC) each take about as much as the bitlines (0.94 pC).
