@@ -3,36 +3,44 @@
 + WLEN RWLEN PRE EQ_N WEN WDEN WWEN WWEN_N RPRE_N VDD VSS
 
 * CLOCK BUFFERS
-* The latch gate comes off one inverter and the access path off two gates more, so the latches
-* are closed before WLEN can rise.
 xclkn   clk_n   CLK     VDD VSS sg13g2_inv_4
 xclkb   clk_b   clk_n   VDD VSS sg13g2_inv_2
 
+* LATCH GATE
+* lat_g = !CLK & pre_d2. It falls one gate after CLK rises, while the access path to WLEN is
+* four gates longer, so the latches are closed before WLEN can rise. It rises only once pre_d2
+* shows the wordline path off: with a plain inverted clock, data and address that a user changed
+* just after the rising edge reached the write drivers and the decoder while the write wordline
+* was still falling, and overwrote the word (hold bench at ff_hot, doc/notes/latch-opening.md).
+* The _2 drive is for the 23 latch gates.
+xlatg   lat_g   CLK pre_d2 VDD VSS sg13g2_nor2b_2
+
 * INPUT LATCHES
-* Open while CLK is low, so every latch is rewritten in every low phase and needs no reset.
-xlce    ce_r    CE      clk_n VDD VSS sg13g2_dlhq_1
-xlwe    we_r    WE      clk_n VDD VSS sg13g2_dlhq_1
-xltm    tm_r    TM_WW   clk_n VDD VSS sg13g2_dlhq_1
-xla0    AR0     A0      clk_n VDD VSS sg13g2_dlhq_1
-xla1    AR1     A1      clk_n VDD VSS sg13g2_dlhq_1
-xla2    AR2     A2      clk_n VDD VSS sg13g2_dlhq_1
-xla3    AR3     A3      clk_n VDD VSS sg13g2_dlhq_1
-xld0    DR0     D0      clk_n VDD VSS sg13g2_dlhq_1
-xld1    DR1     D1      clk_n VDD VSS sg13g2_dlhq_1
-xld2    DR2     D2      clk_n VDD VSS sg13g2_dlhq_1
-xld3    DR3     D3      clk_n VDD VSS sg13g2_dlhq_1
-xld4    DR4     D4      clk_n VDD VSS sg13g2_dlhq_1
-xld5    DR5     D5      clk_n VDD VSS sg13g2_dlhq_1
-xld6    DR6     D6      clk_n VDD VSS sg13g2_dlhq_1
-xld7    DR7     D7      clk_n VDD VSS sg13g2_dlhq_1
-xld8    DR8     D8      clk_n VDD VSS sg13g2_dlhq_1
-xld9    DR9     D9      clk_n VDD VSS sg13g2_dlhq_1
-xld10   DR10    D10     clk_n VDD VSS sg13g2_dlhq_1
-xld11   DR11    D11     clk_n VDD VSS sg13g2_dlhq_1
-xld12   DR12    D12     clk_n VDD VSS sg13g2_dlhq_1
-xld13   DR13    D13     clk_n VDD VSS sg13g2_dlhq_1
-xld14   DR14    D14     clk_n VDD VSS sg13g2_dlhq_1
-xld15   DR15    D15     clk_n VDD VSS sg13g2_dlhq_1
+* Open while CLK is low and the wordlines are off, so every latch is rewritten in every low
+* phase and needs no reset.
+xlce    ce_r    CE      lat_g VDD VSS sg13g2_dlhq_1
+xlwe    we_r    WE      lat_g VDD VSS sg13g2_dlhq_1
+xltm    tm_r    TM_WW   lat_g VDD VSS sg13g2_dlhq_1
+xla0    AR0     A0      lat_g VDD VSS sg13g2_dlhq_1
+xla1    AR1     A1      lat_g VDD VSS sg13g2_dlhq_1
+xla2    AR2     A2      lat_g VDD VSS sg13g2_dlhq_1
+xla3    AR3     A3      lat_g VDD VSS sg13g2_dlhq_1
+xld0    DR0     D0      lat_g VDD VSS sg13g2_dlhq_1
+xld1    DR1     D1      lat_g VDD VSS sg13g2_dlhq_1
+xld2    DR2     D2      lat_g VDD VSS sg13g2_dlhq_1
+xld3    DR3     D3      lat_g VDD VSS sg13g2_dlhq_1
+xld4    DR4     D4      lat_g VDD VSS sg13g2_dlhq_1
+xld5    DR5     D5      lat_g VDD VSS sg13g2_dlhq_1
+xld6    DR6     D6      lat_g VDD VSS sg13g2_dlhq_1
+xld7    DR7     D7      lat_g VDD VSS sg13g2_dlhq_1
+xld8    DR8     D8      lat_g VDD VSS sg13g2_dlhq_1
+xld9    DR9     D9      lat_g VDD VSS sg13g2_dlhq_1
+xld10   DR10    D10     lat_g VDD VSS sg13g2_dlhq_1
+xld11   DR11    D11     lat_g VDD VSS sg13g2_dlhq_1
+xld12   DR12    D12     lat_g VDD VSS sg13g2_dlhq_1
+xld13   DR13    D13     lat_g VDD VSS sg13g2_dlhq_1
+xld14   DR14    D14     lat_g VDD VSS sg13g2_dlhq_1
+xld15   DR15    D15     lat_g VDD VSS sg13g2_dlhq_1
 
 * READ-DONE LATCH
 * done = CLK & (SAE | done), so a low clock always clears it, even while SAE is still high.

@@ -61,8 +61,11 @@ covers it. Rows still open are also listed in ``signoff/pending``.
    * - R7
      - The function bench could take 25 to 50 minutes a corner, or 110 minutes with a 10 ps step.
      - serious
-     - Input latches replace flip-flops and the macro decks use a 0.5 ns step. The function bench
-       was measured at about 130 points a cycle.
+     - Input latches replace flip-flops and the macro decks use a 0.5 ns step. A four-cycle
+       macro run of writes (schematic, tt) took 143 points a cycle, and the whole function bench
+       averaged 164 points a cycle over its 77 cycles at tt. In the whole signoff run of
+       2026-12-25 (schematic, 8 ngspice runs at once on 8 cores) the function bench took 25.0
+       minutes at tt, 26.5 at ss_cold, 22.8 at ff_hot, 24.3 at sf_cold and 22.7 at fs_hot.
      - The README gives the measured time of the function bench and of the whole signoff run.
    * - R8
      - A planted circuit fault aimed at a function row would rerun it at every corner and double
