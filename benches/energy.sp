@@ -16,9 +16,11 @@ kunqcell energy: one 16-bit write and one 16-bit read
 .include harness.spice
 
 * SUPPLIES
+* Both ramp from 0 V over 20 ns, before the first cycle at 40 ns, so the operating point is
+* the trivial one at 0 V. At full supply it failed at ss_cold (doc/notes/convergence.md).
 * The macro has its own source, so the pin drivers and loads are not counted.
-vdd vdd 0 {vdd}
-vmacro vddm 0 {vdd}
+vdd vdd 0 pwl(0 0 20n {vdd})
+vmacro vddm 0 pwl(0 0 20n {vdd})
 
 * At the default reltol the kit's models stop with a time step too small on the input edges of
 * the first write; 5e-4 runs through.

@@ -16,8 +16,10 @@ kunqcell input hold: inputs change 0.3 ns after CLK rises
 .include harness.spice
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vmacro vddm 0 {vdd}
+* Both ramp from 0 V over 20 ns, before the first cycle at 40 ns, so the operating point is
+* the trivial one at 0 V. At full supply it failed at ss_cold (doc/notes/convergence.md).
+vdd vdd 0 pwl(0 0 20n {vdd})
+vmacro vddm 0 pwl(0 0 20n {vdd})
 
 * At the default reltol the kit's models stop with a time step too small on the input edges of
 * the first write; 5e-4 runs through.
