@@ -30,9 +30,10 @@ buffers, the delay that already holds the precharge back until the decoder has c
 The latches still close one gate after CLK rises, and now open only once the wordline path is off.
 In a read WLEN is already low when CLK falls, so the latches open at once.
 
-After the fix, `signoff sim` at one corner each (schematic, no mismatch):
+After the fix, `signoff sim` at one corner each (schematic, no mismatch; the ss_cold runs and the
+ff_hot hold run with the supply ramp of doc/notes/convergence.md):
 
 | Bench | ss_cold | ff_hot |
 |---|---|---|
-| hold, inputs 0.3 ns after the rising edge | not run yet | 64 of 64 |
-| setup, inputs 0.5 ns before the rising edge | not run yet | not run yet |
+| hold, inputs 0.3 ns after the rising edge | 64 of 64 | 64 of 64 |
+| setup, inputs 0.5 ns before the rising edge | 64 of 64 | 64 of 64 |
