@@ -64,8 +64,9 @@ covers it. Rows still open are also listed in ``signoff/pending``.
      - Input latches replace flip-flops and the macro decks use a 0.5 ns step. A four-cycle
        macro run of writes (schematic, tt) took 143 points a cycle, and the whole function bench
        averaged 164 points a cycle over its 77 cycles at tt. In the whole signoff run of
-       2026-12-25 (schematic, 8 ngspice runs at once on 8 cores) the function bench took 25.0
-       minutes at tt, 26.5 at ss_cold, 22.8 at ff_hot, 24.3 at sf_cold and 22.7 at fs_hot.
+       2026-12-25 of commit ff4e63f (schematic, 8 ngspice runs at once on 8 cores) the function
+       bench took 25.0 minutes at tt, 26.8 at ss_cold, 24.0 at ff_hot, 25.0 at sf_cold and 23.9
+       at fs_hot, and the whole run 48.7 minutes.
      - The README gives the measured time of the function bench and of the whole signoff run.
    * - R8
      - A planted circuit fault aimed at a function row would rerun it at every corner and double
@@ -102,6 +103,10 @@ covers it. Rows still open are also listed in ``signoff/pending``.
      - serious
      - The inputs have a setup time of 0.5 ns and a hold time of 0.3 ns to the rising edge of CLK.
        The sequencer flow must use the same figures as output constraints when it is built.
+       The hold bench then showed a third case at ff_hot: the latches opened on the falling edge
+       while the write wordline was still high, so the next cycle's data overwrote the word. The
+       latch gate now opens only once the wordline path is off
+       (``doc/notes/latch-opening.md``).
      - Project rows ``input_setup`` and ``input_hold`` (benches ``setup`` and ``hold``) at ss_cold
        and ff_hot. The flow constraint is open with the sequencer.
    * - S3

@@ -70,13 +70,50 @@ A healthy cell holds its node, and a cell whose pull-up is four times too long f
 | Q[15:0] | output | read data, held until the next read |
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
 
-Inputs are held by latches that are open while CLK is low. Every input must be stable from 0.5 ns
-before to 0.3 ns after the rising edge of CLK (setup and hold), and may change anywhere else in
-the cycle. A clock stopped low is standby whatever the latches hold.
+Inputs are held by latches that are open while CLK is low, from the moment the wordline path is
+off: at once after a read, a few gate delays after the falling edge that ends a write
+(`doc/notes/latch-opening.md`). Every input must be stable from 0.5 ns before to 0.3 ns after the
+rising edge of CLK (setup and hold), and may change anywhere else in the cycle. A clock stopped
+low is standby whatever the latches hold.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one whole `signoff run signoff/kunqcell.toml` of commit ff4e63f on
+2026-12-25, on the schematic: every block as its SPICE netlist, with estimated wire loads and no
+extracted layout. Nothing is drawn yet, so rows whose limit names an extracted cell or array hold
+the schematic figure. The last line of that run was `SIGNOFF OPEN`: the rows marked missed or not
+built are listed in `signoff/pending`.
+
+| Row | Limit | Result | Where the worst was | Source |
+|---|---|---|---|---|
+| function_tt | 512 bits | 512, one wordline pulse a read | tt | schematic |
+| function | 512 bits | 512 at every corner, one wordline pulse a read | all five corners | schematic |
+| access_time | at most 5 ns | 1.443 ns (1.441 ns at -40 C) | ss_cold, 85 C | schematic |
+| read_mismatch | 4 bits | 4 in every one of 30 seeds | all five corners | schematic |
+| read_snm | at least 50 mV | 170.1 mV, mean minus 3 sigma of 200 | fs_hot, 1.08 V | schematic |
+| read_snm_1v0 (stretch) | at least 50 mV | 160.3 mV | fs_hot, 1.0 V | schematic |
+| qcrit_n | at least 5 fC | 10.4 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 75 | schematic cell |
+| qcrit_p | at least 5 fC | 27.7 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 7 | schematic cell |
+| qcrit_n_8fc, qcrit_p_8fc (stretch) | at least 8 fC | 10.4 fC, 27.7 fC | fs_hot | schematic cell |
+| weak_write_keep | 1 | 1 in every one of 100 seeds | all five corners | schematic |
+| weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic |
+| energy | at most 4 pJ | 4.23 pJ (write 4.03, read 4.43), missed | tt | schematic |
+| leakage | at most 1 uA | 3.37 uA, missed | ff_hot | schematic |
+| model_access | at most 15 % | not built yet | | |
+| sequencer_bench, sequencer_reset | 0 | not built yet | | |
+| flow_* | 0 violations, slack at least 0 | not built yet | | |
+| screen_pins (project row) | 32 bits | 32 | tt | schematic |
+| input_setup (project row) | 64 bits at 0.5 ns setup | 64 | ss_cold and ff_hot | schematic |
+| input_hold (project row) | 64 bits at 0.3 ns hold | 64 | ss_cold and ff_hot | schematic |
+
+Why the two missed rows are missed is in `doc/notes/energy-per-access.md` and
+`doc/notes/standby-leakage.md`.
+
+Run times on this machine (8 cores, ngspice 45, one thread a run, up to 8 runs at once): a
+four-cycle macro run of writes took 143 time points a cycle, and the function bench averaged 164
+points a cycle (12,615 points over 77 cycles at tt). In the whole run above the function bench took
+25.0 minutes at tt, 26.8 at ss_cold, 24.0 at ff_hot, 25.0 at sf_cold and 23.9 at fs_hot, and the
+whole `signoff run` took 48.7 minutes.
 
 ## Tools and set-up
 

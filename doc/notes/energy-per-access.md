@@ -40,7 +40,11 @@ The precharge and the equaliser came back two gate delays after WLEN fell, while
 
 The write driver had an enable device under each data device, 32 gates of 2 um on WDEN, and steering devices of 2 um on D and D_N. Both data devices now share one 3 um enable device, and the steering devices are 1 um. The weak_write bench still kept the healthy cells and flipped the 4L cells at all five corners without mismatch. The energy bench gave 4.20 pJ (write 4.02 pJ, read 4.39 pJ), still above the specification's 4 pJ.
 
-All figures are from the energy bench at tt through `signoff sim`, schematic, without mismatch. The row stays listed in `signoff/pending` with 4.20 pJ.
+All figures are from the energy bench at tt through `signoff sim`, schematic, without mismatch.
+
+The latch gate of doc/notes/latch-opening.md then added a nor2b_2 that drives the 23 latch gates in
+every cycle. The whole signoff run of commit ff4e63f gave 4.23 pJ, and the row stays listed in
+`signoff/pending` with that figure.
 
 ## What is left
 
