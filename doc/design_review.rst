@@ -45,6 +45,7 @@ covers it. Rows still open are also listed in ``signoff/pending``.
      - The bench writes a checkerboard through the pins, then stops CLK low with CE low and
        averages after 50 ns. Wordlines and write enables are gated by the high phase of CLK.
      - ``leakage`` at ff_hot, with the node voltages of two cells printed beside the current.
+       The row itself is missed (``doc/notes/standby-leakage.md``), open in ``signoff/pending``.
    * - R5
      - A sampled row whose figure is the same in every seed is refused, so a working 0/1 bench fails.
      - serious
