@@ -15,16 +15,6 @@ kunqcell energy: one 16-bit write and one 16-bit read
 .include stim/energy.spice
 .include harness.spice
 
-* SUPPLIES
-* Both ramp from 0 V over 20 ns, before the first cycle at 40 ns, so the operating point is
-* the trivial one at 0 V. At full supply it failed at ss_cold (doc/notes/convergence.md).
-* The macro has its own source, so the pin drivers and loads are not counted.
-vdd vdd 0 pwl(0 0 20n {vdd})
-vmacro vddm 0 pwl(0 0 20n {vdd})
-
-* At the default reltol the kit's models stop with a time step too small on the input edges of
-* the first write; 5e-4 runs through.
-.options method=gear reltol=5e-4
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vmacro) v(xdut.wl7)

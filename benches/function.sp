@@ -15,14 +15,6 @@ kunqcell function: checkerboard and inverse through standby at 50 MHz, from a su
 .include stim/function.spice
 .include harness.spice
 
-* SUPPLY RAMP
-vdd vdd 0 pwl(0 0 20n {vdd})
-vmacro vddm 0 pwl(0 0 20n {vdd})
-
-
-* At the default reltol the kit's models stop with a time step too small on the input edges of
-* the first write; 5e-4 runs through.
-.options method=gear reltol=5e-4
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

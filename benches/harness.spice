@@ -1,3 +1,15 @@
+* SUPPLIES
+* Both ramp from 0 V over 20 ns, before the first cycle at 40 ns, so the operating point is
+* the trivial one at 0 V. At full supply it failed at ss_cold (doc/notes/convergence.md).
+* The macro has its own source, so the pin drivers and loads are not counted in its current.
+vdd vdd 0 pwl(0 0 20n {vdd})
+vmacro vddm 0 pwl(0 0 20n {vdd})
+
+* At the default reltol the kit's models stop with a time step too small on the input edges of
+* the first write; 5e-4 runs through.
+.options method=gear reltol=5e-4
+
+* MACRO
 xdut CLK CE WE TM_WW A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15

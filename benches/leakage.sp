@@ -15,15 +15,6 @@ kunqcell leakage: checkerboard written, then CE low and CLK stopped low
 .include stim/leakage.spice
 .include harness.spice
 
-* SUPPLIES
-* Both ramp from 0 V over 20 ns, before the first cycle at 40 ns, so the operating point is
-* the trivial one at 0 V. At full supply it failed at ss_cold (doc/notes/convergence.md).
-vdd vdd 0 pwl(0 0 20n {vdd})
-vmacro vddm 0 pwl(0 0 20n {vdd})
-
-* At the default reltol the kit's models stop with a time step too small on the input edges of
-* the first write; 5e-4 runs through.
-.options method=gear reltol=5e-4
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vmacro) v(xdut.xarray.xr0c0.q) v(xdut.xarray.xr0c0.qb) v(xdut.xarray.xr1c0.q) v(xdut.xarray.xr1c0.qb)
