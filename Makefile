@@ -2,10 +2,10 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all sim test tcltest signoff blocks clean
+.PHONY: all sim test tcltest signoff blocks layout clean
 
 # The generated netlists and stimuli are committed, and rebuilt here from their scripts.
-all:
+all: layout
 	tclsh scripts/gen_netlists.tcl
 	tclsh scripts/gen_stimulus.tcl
 
@@ -29,6 +29,20 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Drawn bitcell, replica and array, in Magic from layout/*.tcl. Magic carries on after a script
+# error, so the outputs are removed first and checked after.
+MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_OUT := bitcell.gds replica.gds array.gds array_flat.mag
+
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/bitcell.tcl < /dev/null > bitcell.log 2>&1
+	cd build/layout && $(MAGIC) ../../layout/array.tcl < /dev/null > array.log 2>&1
+	@cd build/layout && for file in $(LAYOUT_OUT); do \
+	    test -s $$file || { echo "layout: $$file was not written, see build/layout/*.log"; exit 1; }; \
+	done
+	@grep -h '^drc ' build/layout/*.log
 
 # block benches, standalone at their own corner
 blocks:

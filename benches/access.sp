@@ -10,10 +10,12 @@ kunqcell access: CLK to the last Q bit, reads of both values after writes
 .include ../cells/timer.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/sleep.spice
 .include ../cells/array.spice
 .include ../cells/kunqcell.spice
 .include stim/access.spice
 .include harness.spice
+.include powerup.spice
 
 .control
 set num_threads=1
@@ -44,5 +46,34 @@ while i < length(cycles)
   let i = i + 1
 end
 echo "access_bits_correct = $&correct"
+
+* Q EXCURSION
+* Q is held from 5 ns after the rising edge of each read (the access limit) to the next read's
+* edge, and after the last read to the end of the run. A window without a time point stops
+* the run with an error, and a Q missing from the plot leaves the figure unprinted, so that
+* neither can read as 0 mV.
+compose held_from values 105e-9 125e-9 145e-9 165e-9
+compose held_to values 120e-9 140e-9 160e-9 182e-9
+let held = 0 * time
+let w = 0
+while w < length(held_from)
+  let inside = (time ge held_from[w]) * (time le held_to[w])
+  if mean(inside) * length(inside) < 1
+    let from_ns = held_from[w] * 1e9
+    let to_ns = held_to[w] * 1e9
+    echo "Error: no time point between $&from_ns and $&to_ns ns"
+    quit 1
+  end
+  let held = held + inside
+  let w = w + 1
+end
+let outside = 10 * (1 - held)
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let above$bit = vecmax(v(q$bit) - v(vdd) - outside)
+  let below$bit = vecmax(-v(q$bit) - outside)
+end
+compose peaks values 0 above0 above1 above2 above3 above4 above5 above6 above7 above8 above9 above10 above11 above12 above13 above14 above15 below0 below1 below2 below3 below4 below5 below6 below7 below8 below9 below10 below11 below12 below13 below14 below15
+let q_excursion_mv = vecmax(peaks) * 1e3
+echo "q_excursion_mv = $&q_excursion_mv"
 .endc
 .end

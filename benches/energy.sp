@@ -10,10 +10,12 @@ kunqcell energy: one 16-bit write and one 16-bit read
 .include ../cells/timer.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/sleep.spice
 .include ../cells/array.spice
 .include ../cells/kunqcell.spice
 .include stim/energy.spice
 .include harness.spice
+.include powerup.spice
 
 .control
 set num_threads=1

@@ -10,10 +10,12 @@ kunqcell function: checkerboard and inverse through standby at 50 MHz, from a su
 .include ../cells/timer.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/sleep.spice
 .include ../cells/array.spice
 .include ../cells/kunqcell.spice
 .include stim/function.spice
 .include harness.spice
+.include powerup.spice
 
 .control
 set num_threads=1

@@ -10,10 +10,12 @@ kunqcell input hold: inputs change 0.3 ns after CLK rises
 .include ../cells/timer.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/sleep.spice
 .include ../cells/array.spice
 .include ../cells/kunqcell.spice
 .include stim/hold.spice
 .include harness.spice
+.include powerup.spice
 
 .control
 set num_threads=1

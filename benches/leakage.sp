@@ -10,14 +10,16 @@ kunqcell leakage: checkerboard written, then CE low and CLK stopped low
 .include ../cells/timer.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/sleep.spice
 .include ../cells/array.spice
 .include ../cells/kunqcell.spice
 .include stim/leakage.spice
 .include harness.spice
+.include powerup.spice
 
 .control
 set num_threads=1
-save v(clk) v(vdd) i(vmacro) v(xdut.xarray.xr0c0.q) v(xdut.xarray.xr0c0.qb) v(xdut.xarray.xr1c0.q) v(xdut.xarray.xr1c0.qb)
+save v(clk) v(vdd) i(vmacro) v(xdut.xarray.xr0c0_q) v(xdut.xarray.xr0c0_qb) v(xdut.xarray.xr1c0_q) v(xdut.xarray.xr1c0_qb)
 tran 0.5n 522n
 
 * STANDBY CURRENT
@@ -28,10 +30,10 @@ echo "standby_ua = $&standby"
 
 * TWO CELLS OF THE CHECKERBOARD
 * Word 0 bit 0 holds 0 and word 1 bit 0 holds 1.
-meas tran cell0_q find v(xdut.xarray.xr0c0.q) at=520n
-meas tran cell0_qb find v(xdut.xarray.xr0c0.qb) at=520n
-meas tran cell1_q find v(xdut.xarray.xr1c0.q) at=520n
-meas tran cell1_qb find v(xdut.xarray.xr1c0.qb) at=520n
+meas tran cell0_q find v(xdut.xarray.xr0c0_q) at=520n
+meas tran cell0_qb find v(xdut.xarray.xr0c0_qb) at=520n
+meas tran cell1_q find v(xdut.xarray.xr1c0_q) at=520n
+meas tran cell1_qb find v(xdut.xarray.xr1c0_qb) at=520n
 echo "cell_w0b0_q_v = $&cell0_q"
 echo "cell_w0b0_qb_v = $&cell0_qb"
 echo "cell_w1b0_q_v = $&cell1_q"

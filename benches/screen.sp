@@ -3,6 +3,7 @@ kunqcell weak-write screen through the pins, with a 4L pull-up on each side
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../cells/bitcell.spice
+.include ../cells/bitcell_schematic.spice
 .include ../cells/replica.spice
 .include ../cells/precharge.spice
 .include ../cells/writedrv.spice
@@ -10,10 +11,12 @@ kunqcell weak-write screen through the pins, with a 4L pull-up on each side
 .include ../cells/timer.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/sleep.spice
 .include screen_array.spice
-.include ../cells/kunqcell.spice
+.include screen_top.spice
 .include stim/screen.spice
 .include harness.spice
+.include powerup_screen.spice
 
 .control
 set num_threads=1

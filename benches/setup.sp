@@ -10,10 +10,12 @@ kunqcell input setup: inputs change 0.5 ns before CLK rises
 .include ../cells/timer.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/sleep.spice
 .include ../cells/array.spice
 .include ../cells/kunqcell.spice
 .include stim/setup.spice
 .include harness.spice
+.include powerup.spice
 
 .control
 set num_threads=1

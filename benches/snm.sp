@@ -2,7 +2,7 @@ read static noise margin of one bitcell
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../cells/bitcell.spice
+.include ../cells/bitcell_schematic.spice
 
 .csparam vdd_sweep={vdd}
 
@@ -14,7 +14,7 @@ xwl wl wl_in vdd 0 sg13g2_buf_2
 rbl bl vdd 200
 rblb blb vdd 200
 
-x1 bl blb wl vdd 0 bitcell
+x1 bl blb wl vdd 0 bitcell_schematic
 
 * NODE FORCING
 * Both halves come from the same instance, so that a mismatch draw shows in both lobes.

@@ -3,6 +3,7 @@ weak write screen, four-column slice
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../cells/bitcell.spice
+.include ../cells/bitcell_schematic.spice
 .include ../cells/precharge.spice
 .include ../cells/writedrv.spice
 .options method=gear reltol=1e-4
@@ -10,10 +11,11 @@ weak write screen, four-column slice
 * COLUMN
 * One column with its own precharge and write driver, the cell under test on
 * WL and 15 cells holding a checkerboard with their wordlines at VSS.
-.subckt column BL BLB WL D PRE EQ_N WEN WDEN WWEN WWEN_N VDD VSS lpu_q=0.13u lpu_qb=0.13u
+.subckt column BL BLB WL D PRE EQ_N WEN WDEN WWEN WWEN_N VDD VSS lpu_q=0.26u lpu_qb=0.26u
 xpre BL BLB PCB_BL PCB_BLB EQ_N VDD precharge
-xdrv BL BLB D PRE WEN WDEN WWEN WWEN_N PCB_BL PCB_BLB VDD VSS writedrv
-xdut BL BLB WL VDD VSS bitcell lpu_q={lpu_q} lpu_qb={lpu_qb}
+* PRE_N is EQ_N here, and the macro is awake (ISO_N high).
+xdrv BL BLB D EQ_N WEN WDEN WWEN WWEN_N VDD PCB_BL PCB_BLB VDD VDD VSS writedrv
+xdut BL BLB WL VDD VSS bitcell_schematic lpu_q={lpu_q} lpu_qb={lpu_qb}
 xrow1  BL BLB VSS VDD VSS bitcell
 xrow2  BL BLB VSS VDD VSS bitcell
 xrow3  BL BLB VSS VDD VSS bitcell
@@ -76,8 +78,8 @@ xwire_wl WL 0 cparasitic c=10f
 * healthy 1, healthy 0, weak pull-up on the q side holding 1, weak pull-up on the qb side holding 0
 xcol0 BL0 BLB0 WL D_ONE  PRE EQ_N WEN WDEN WWEN WWEN_N VDD 0 column
 xcol1 BL1 BLB1 WL D_ZERO PRE EQ_N WEN WDEN WWEN WWEN_N VDD 0 column
-xcol2 BL2 BLB2 WL D_ONE  PRE EQ_N WEN WDEN WWEN WWEN_N VDD 0 column lpu_q=0.52u
-xcol3 BL3 BLB3 WL D_ZERO PRE EQ_N WEN WDEN WWEN WWEN_N VDD 0 column lpu_qb=0.52u
+xcol2 BL2 BLB2 WL D_ONE  PRE EQ_N WEN WDEN WWEN WWEN_N VDD 0 column lpu_q=1.04u
+xcol3 BL3 BLB3 WL D_ZERO PRE EQ_N WEN WDEN WWEN WWEN_N VDD 0 column lpu_qb=1.04u
 
 .control
 set num_threads=1

@@ -1,46 +1,45 @@
-.subckt ctrl CLK CE WE TM_WW A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE
+.subckt ctrl CLK CE_R WE TM_WW A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE
 + AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
-+ WLEN RWLEN PRE EQ_N WEN WDEN WWEN WWEN_N RPRE_N VDD VSS
++ WLEN RWLEN PRE PRE_N PATH_OFF LAT_G WEN WDEN WWEN WWEN_N SISO VDD VSS
 
 * CLOCK BUFFERS
 xclkn   clk_n   CLK     VDD VSS sg13g2_inv_4
 xclkb   clk_b   clk_n   VDD VSS sg13g2_inv_2
 
 * LATCH GATE
-* lat_g = !CLK & pre_d2. It falls one gate after CLK rises, while the access path to WLEN is
-* four gates longer, so the latches are closed before WLEN can rise. It rises only once pre_d2
+* LAT_G = !CLK & PATH_OFF. It falls one gate after CLK rises, while the access path to WLEN is
+* four gates longer, so the latches are closed before WLEN can rise. It rises only once PATH_OFF
 * shows the wordline path off: with a plain inverted clock, data and address that a user changed
 * just after the rising edge reached the write drivers and the decoder while the write wordline
 * was still falling, and overwrote the word (hold bench at ff_hot, doc/notes/latch-opening.md).
-* The _2 drive is for the 23 latch gates.
-xlatg   lat_g   CLK pre_d2 VDD VSS sg13g2_nor2b_2
+* The _2 drive is for the 22 latch gates and the CE latch's isolation gate.
+xlatg   LAT_G   CLK PATH_OFF VDD VSS sg13g2_nor2b_2
 
 * INPUT LATCHES
 * Open while CLK is low and the wordlines are off, so every latch is rewritten in every low
-* phase and needs no reset.
-xlce    ce_r    CE      lat_g VDD VSS sg13g2_dlhq_1
-xlwe    we_r    WE      lat_g VDD VSS sg13g2_dlhq_1
-xltm    tm_r    TM_WW   lat_g VDD VSS sg13g2_dlhq_1
-xla0    AR0     A0      lat_g VDD VSS sg13g2_dlhq_1
-xla1    AR1     A1      lat_g VDD VSS sg13g2_dlhq_1
-xla2    AR2     A2      lat_g VDD VSS sg13g2_dlhq_1
-xla3    AR3     A3      lat_g VDD VSS sg13g2_dlhq_1
-xld0    DR0     D0      lat_g VDD VSS sg13g2_dlhq_1
-xld1    DR1     D1      lat_g VDD VSS sg13g2_dlhq_1
-xld2    DR2     D2      lat_g VDD VSS sg13g2_dlhq_1
-xld3    DR3     D3      lat_g VDD VSS sg13g2_dlhq_1
-xld4    DR4     D4      lat_g VDD VSS sg13g2_dlhq_1
-xld5    DR5     D5      lat_g VDD VSS sg13g2_dlhq_1
-xld6    DR6     D6      lat_g VDD VSS sg13g2_dlhq_1
-xld7    DR7     D7      lat_g VDD VSS sg13g2_dlhq_1
-xld8    DR8     D8      lat_g VDD VSS sg13g2_dlhq_1
-xld9    DR9     D9      lat_g VDD VSS sg13g2_dlhq_1
-xld10   DR10    D10     lat_g VDD VSS sg13g2_dlhq_1
-xld11   DR11    D11     lat_g VDD VSS sg13g2_dlhq_1
-xld12   DR12    D12     lat_g VDD VSS sg13g2_dlhq_1
-xld13   DR13    D13     lat_g VDD VSS sg13g2_dlhq_1
-xld14   DR14    D14     lat_g VDD VSS sg13g2_dlhq_1
-xld15   DR15    D15     lat_g VDD VSS sg13g2_dlhq_1
+* phase and needs no reset. The CE latch is in the sleep block, on the always-on supply.
+xlwe    we_r    WE      LAT_G VDD VSS sg13g2_dlhq_1
+xltm    tm_r    TM_WW   LAT_G VDD VSS sg13g2_dlhq_1
+xla0    AR0     A0      LAT_G VDD VSS sg13g2_dlhq_1
+xla1    AR1     A1      LAT_G VDD VSS sg13g2_dlhq_1
+xla2    AR2     A2      LAT_G VDD VSS sg13g2_dlhq_1
+xla3    AR3     A3      LAT_G VDD VSS sg13g2_dlhq_1
+xld0    DR0     D0      LAT_G VDD VSS sg13g2_dlhq_1
+xld1    DR1     D1      LAT_G VDD VSS sg13g2_dlhq_1
+xld2    DR2     D2      LAT_G VDD VSS sg13g2_dlhq_1
+xld3    DR3     D3      LAT_G VDD VSS sg13g2_dlhq_1
+xld4    DR4     D4      LAT_G VDD VSS sg13g2_dlhq_1
+xld5    DR5     D5      LAT_G VDD VSS sg13g2_dlhq_1
+xld6    DR6     D6      LAT_G VDD VSS sg13g2_dlhq_1
+xld7    DR7     D7      LAT_G VDD VSS sg13g2_dlhq_1
+xld8    DR8     D8      LAT_G VDD VSS sg13g2_dlhq_1
+xld9    DR9     D9      LAT_G VDD VSS sg13g2_dlhq_1
+xld10   DR10    D10     LAT_G VDD VSS sg13g2_dlhq_1
+xld11   DR11    D11     LAT_G VDD VSS sg13g2_dlhq_1
+xld12   DR12    D12     LAT_G VDD VSS sg13g2_dlhq_1
+xld13   DR13    D13     LAT_G VDD VSS sg13g2_dlhq_1
+xld14   DR14    D14     LAT_G VDD VSS sg13g2_dlhq_1
+xld15   DR15    D15     LAT_G VDD VSS sg13g2_dlhq_1
 
 * READ-DONE LATCH
 * done = CLK & (SAE | done), so a low clock always clears it, even while SAE is still high.
@@ -48,24 +47,26 @@ xdonen  done_n  SAE done clk_b VDD VSS sg13g2_o21ai_1
 xdone   done    done_n  VDD VSS sg13g2_inv_1
 
 * ACCESS PHASE
-xacc    acc     clk_b ce_r VDD VSS sg13g2_and2_1
+xacc    acc     clk_b CE_R VDD VSS sg13g2_and2_1
 xwen    wen_i   acc we_r VDD VSS sg13g2_and2_1
 xrdn    rd_n    we_r done VDD VSS sg13g2_nor2_1
 * done_n goes straight into the wordline gate, two stages ahead of done and rd_n, so the
 * read wordline closes sooner and the bitlines swing less
 xwlenn  wlen_n  we_r done_n acc VDD VSS sg13g2_o21ai_1
-xwlen   WLEN    wlen_n  VDD VSS sg13g2_inv_2
+* two more stages, so the precharge and the equaliser are off before a wordline rises
+xwlend  wlen_d  wlen_n  VDD VSS sg13g2_buf_1
+xwlen   WLEN    wlen_d  VDD VSS sg13g2_inv_2
+* RWLEN leads WLEN by one buffer, so SAE and the wordline kill come earlier against the data
+* wordline and the read bitline swings less.
 xrwlen  RWLEN   acc rd_n VDD VSS sg13g2_and2_1
 
 * PRECHARGE
-* Precharge and equaliser turn off as soon as WLEN rises, but come back only after a delay
+* Precharge and equaliser turn off two stages ahead of WLEN, but come back only after a delay
 * that covers the decoder, so they never fight a wordline that is still high.
-xpdly1  pre_d1  wlen_n  VDD VSS sg13g2_buf_1
-xpdly2  pre_d2  pre_d1  VDD VSS sg13g2_buf_1
-xpren   pre_n   wlen_n pre_d2 VDD VSS sg13g2_nand2_2
-xpre    PRE     pre_n   VDD VSS sg13g2_inv_4
-xeq     EQ_N    pre_n   VDD VSS sg13g2_buf_4
-xrpre   RPRE_N  clk_b   VDD VSS sg13g2_buf_2
+xpdly1  pre_d1  wlen_d  VDD VSS sg13g2_buf_1
+xpdly2  PATH_OFF pre_d1 VDD VSS sg13g2_buf_1
+xpren   PRE_N   wlen_n PATH_OFF VDD VSS sg13g2_nand2_2
+xpre    PRE     PRE_N   VDD VSS sg13g2_inv_2
 
 * WRITE ENABLES
 * Both write enables follow WEN, which is gated by the high phase of CLK.
@@ -78,4 +79,11 @@ xwenb   WEN     wen_i   VDD VSS sg13g2_buf_4
 xwdenb  WDEN    wden_i  VDD VSS sg13g2_buf_4
 xwwenb  WWEN    wwen_i  VDD VSS sg13g2_buf_4
 xwwennb WWEN_N  wwen_i  VDD VSS sg13g2_inv_4
+
+* SENSE ISOLATION
+* Held past the end of a write until the written bitline is restored, so the sense latch nodes
+* do not share their charge with a bitline still at ground.
+xwlate  wen_late wen_i  VDD VSS sg13g2_dlygate4sd3_1
+xsiso   siso_i  wen_i wen_late VDD VSS sg13g2_or2_1
+xsisob  SISO    siso_i  VDD VSS sg13g2_buf_4
 .ends ctrl

@@ -1,45 +1,57 @@
-.subckt senseamp BL BLB SAE WEN Q VDD VSS
+.subckt senseamp BL BLB SAE SISO SAEQ SAEQ_N Q VDDP VDD VSS
 
 * ISOLATION
 * The latch nodes follow the bitlines, and so share their precharge, while SAE is low.
-* WEN opens the path in every write, so the full bitline swing stays off the latch
-* and the detectors never sit at mid-rail.
+* SISO isolates them through a write and until the written bitline is restored, so the
+* write swing never reaches them. Every PMOS, those on VDDP too, sits in the n-well on VDD,
+* because these devices and the latch nodes reach the bitline level while VDDP is low.
 xpiso sn SAE sn_w VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpisob snb SAE snb_w VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpisow sn_w WEN BL VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpisowb snb_w WEN BLB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpisow sn_w SISO BL VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpisowb snb_w SISO BLB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * LATCH
 * 1 um by 0.2 um pair, about 12 mV of offset sigma by the kit mismatch coefficients
 xnl sn snb tail VSS sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnlb snb sn tail VSS sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpl sn snb VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xplb snb sn VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpl sn snb VDDP VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xplb snb sn VDDP VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xnfoot tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * DETECTORS
-* A low threshold ignores the common-mode dip of both latch nodes when SAE
-* rises, so only the falling side switches and Q changes once.
-xpdet set snb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xndet set snb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xpdetb rst sn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xndetb rst sn VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xpsetn set_n set VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnsetn set_n set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpsaen sae_n SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnsaen sae_n SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* They switch near half the supply, so the common-mode dip of both latch nodes when SAE
+* rises (at most 470 mV, at ff_hot) does not reach them, and Q changes once.
+xpdet set snb VDDP VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xndet set snb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpdetb rst sn VDDP VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xndetb rst sn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* drives the 2 um data PMOS of the pull-up stack
+xprstn rst_n rst VDDP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnrstn rst_n rst VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* CAPTURE
+* The enable of each stack sits at the rail and is the device held off while asleep, so a
+* floating VDDP cannot write the hold latch. The data device, which switches last at the
+* start and the end of a read, sits next to hold_n, one inverter away from Q.
+xnsetd hold_n set ns VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnsete ns SAEQ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprstd hold_n rst_n pr VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 0.2 um long, about 2 nA off at ff_hot against 8.5 nA at 0.13 um
+xprste pr SAEQ_N VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* HOLD LATCH
+* The feedback is opened while SAEQ is high, so the stacks never fight it and every device
+* can be minimum. The PMOS are 0.26 um long for their off current.
+xpfwd hold hold_n VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnfwd hold hold_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpfbd hold_n hold pf VDD sg13_lv_pmos w=0.15u l=0.26u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpfbe pf SAEQ VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnfbd hold_n hold nf VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnfbe nf SAEQ_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Q DRIVER
-* Q is driven only while SAE is high, so a write swing on the bitlines leaves it alone.
-xpqa Q set_n q_x VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xpqb q_x sae_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xnqa Q rst q_y VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xnqb q_y SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-
-* KEEPER
-* long and narrow, so the driver overrides it at once
-xpkeep q_n Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnkeep q_n Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpkeepb Q q_n VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xnkeepb Q q_n VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* It drives a kit inverter and 10 fF of wire. 1.2 um at 0.18 um has about the current of
+* 1 um at 0.13 um and a third of its off current.
+xpq Q hold_n VDD VDD sg13_lv_pmos w=1.2u l=0.18u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xnq Q hold_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends senseamp

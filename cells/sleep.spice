@@ -1,0 +1,50 @@
+.subckt sleep CLK CE LAT_G PATH_OFF PRE CE_R ISO ISO_N EQ_N RPRE_N VDDP VDD VSS
+
+* CE INPUT AND ALWAYS-ON CE LATCH
+* The latch gate is forced closed while isolated, so CE_R holds 0 through sleep and a CE that
+* rises in the high phase starts no access in that cycle.
+xceb    ce_b    CE      VDD VSS sg13g2_buf_1
+xlatgi  lat_gi  LAT_G ISO_N VDD VSS sg13g2_and2_1
+xlce    CE_R    ce_b    lat_gi VDD VSS sg13g2_dlhq_1
+
+* SLEEP STATE
+* Set once the latched CE is low and the wordline path is off; CE high resets it at once, in
+* either phase of CLK. ISO_N in the set gate keeps a floating PATH_OFF out of the state.
+xcern   ce_r_n  CE_R    VDD VSS sg13g2_inv_1
+xset    set     ce_r_n PATH_OFF ISO_N VDD VSS sg13g2_and3_1
+xslp    slp     ce_b slp_n VDD VSS sg13g2_nor2_1
+xslpn   slp_n   set slp VDD VSS sg13g2_nor2_1
+
+* HEADER
+* Carries only the periphery's logic current; the bitline restore draws on VDD through the
+* precharge devices. 0.26 um for a sixth of the off current at 0.13 um.
+xhead0  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead1  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead2  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead3  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead4  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead5  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead6  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+
+* VDDP DECOUPLING
+* NMOS gate capacitance, about 2 pF, carries the SAE and wordline edges so the header can stay small.
+xdec0   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
+xdec1   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
+xdec2   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
+xdec3   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
+
+* VDDP READY
+* ISO stays high while asleep, and after wake until VDDP passes the switching point of this
+* NAND. The narrow, long NMOS on VDDP puts that point well above mid-rail.
+xrdyp1  ISO VDDP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdyp2  ISO slp_n VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrdyn1  ISO VDDP rdy_x VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdyn2  rdy_x slp_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xison   ISO_N   ISO     VDD VSS sg13g2_inv_2
+
+* ISOLATION TO VDD
+* Equaliser off and replica precharge on while asleep or waking, so RBL is high when SAE can
+* next fire. The Q capture enables are isolated in the timer.
+xeqi    EQ_N    PRE ISO_N VDD VSS sg13g2_nand2_2
+xrprei  RPRE_N  CLK ISO_N VDD VSS sg13g2_and2_2
+.ends sleep
