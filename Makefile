@@ -44,14 +44,24 @@ layout:
 	done
 	@grep -h '^drc ' build/layout/*.log
 
-# block benches, standalone at their own corner
+# Block benches, standalone at their own corners. ngspice exits 0 after a failed measure, so a
+# log with an error, a failed measure or a figure that is not a number also fails the target.
 blocks:
 	@mkdir -p build/blocks
-	@for deck in $(BLOCKS); do \
-	    cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/blocks/; \
-	    (cd benches/blocks && PDK=ihp-sg13g2 ngspice -b $$(basename $$deck)) > build/blocks/$$(basename $$deck .sp).log 2>&1 || exit 1; \
-	    grep -E '^[a-z_0-9]+ += ' build/blocks/$$(basename $$deck .sp).log; \
-	done; rm -f benches/blocks/.spiceinit
+	@cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/blocks/
+	@status=0; \
+	for deck in $(BLOCKS); do \
+	    name=$$(basename $$deck .sp); log=build/blocks/$$name.log; \
+	    echo "== $$name"; \
+	    (cd benches/blocks && PDK=ihp-sg13g2 ngspice -b $$name.sp) > $$log 2>&1 \
+	        || { echo "$$name: ngspice stopped with an error, see $$log"; status=1; }; \
+	    grep -E '^[a-z_0-9]+ = ' $$log || { echo "$$name: no figures, see $$log"; status=1; }; \
+	    if grep -Eq '^Error|failed!$$' $$log; then echo "$$name: error or failed measure, see $$log"; status=1; fi; \
+	    if grep -E '^[a-z_0-9]+ = ' $$log | grep -Evq ' = -?[0-9.]+([eE][-+]?[0-9]+)?$$'; then \
+	        echo "$$name: a figure is not a number, see $$log"; status=1; fi; \
+	done; \
+	rm -f benches/blocks/.spiceinit; \
+	exit $$status
 
 clean:
 	rm -rf build

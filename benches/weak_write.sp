@@ -9,38 +9,22 @@ weak write screen, four-column slice
 .options method=gear reltol=1e-4
 
 * COLUMN
-* One column with its own precharge and write driver, the cell under test on
-* WL and 15 cells holding a checkerboard with their wordlines at VSS.
+* One column with its own precharge and write driver and the cell under test on WL. The 15 other
+* cells of the column hold a checkerboard with their wordlines at VSS, so the bitlines see only
+* their access devices: eight with a 0 behind them and seven with a 1 on BL, and the reverse on
+* BLB. Each group is one device of the summed width and junctions, which quarters the deck's
+* devices and leaves the bitline load and leakage as they were.
 .subckt column BL BLB WL D PRE EQ_N WEN WDEN WWEN WWEN_N VDD VSS lpu_q=0.26u lpu_qb=0.26u
 xpre BL BLB PCB_BL PCB_BLB EQ_N VDD precharge
 * PRE_N is EQ_N here, and the macro is awake (ISO_N high).
 xdrv BL BLB D EQ_N WEN WDEN WWEN WWEN_N VDD PCB_BL PCB_BLB VDD VDD VSS writedrv
 xdut BL BLB WL VDD VSS bitcell_schematic lpu_q={lpu_q} lpu_qb={lpu_qb}
-xrow1  BL BLB VSS VDD VSS bitcell
-xrow2  BL BLB VSS VDD VSS bitcell
-xrow3  BL BLB VSS VDD VSS bitcell
-xrow4  BL BLB VSS VDD VSS bitcell
-xrow5  BL BLB VSS VDD VSS bitcell
-xrow6  BL BLB VSS VDD VSS bitcell
-xrow7  BL BLB VSS VDD VSS bitcell
-xrow8  BL BLB VSS VDD VSS bitcell
-xrow9  BL BLB VSS VDD VSS bitcell
-xrow10 BL BLB VSS VDD VSS bitcell
-xrow11 BL BLB VSS VDD VSS bitcell
-xrow12 BL BLB VSS VDD VSS bitcell
-xrow13 BL BLB VSS VDD VSS bitcell
-xrow14 BL BLB VSS VDD VSS bitcell
-xrow15 BL BLB VSS VDD VSS bitcell
+xrows_bl0  BL  VSS VSS VSS sg13_lv_nmos w=2.64u l=0.13u ng=1 ad=0.896p as=0.896p pd=10.72u ps=10.72u
+xrows_bl1  BL  VSS VDD VSS sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.784p as=0.784p pd=9.38u ps=9.38u
+xrows_blb0 BLB VSS VSS VSS sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.784p as=0.784p pd=9.38u ps=9.38u
+xrows_blb1 BLB VSS VDD VSS sg13_lv_nmos w=2.64u l=0.13u ng=1 ad=0.896p as=0.896p pd=10.72u ps=10.72u
 xwire_bl  BL  VSS cparasitic c=10f
 xwire_blb BLB VSS cparasitic c=10f
-.ic v(xrow1.q)=0   v(xrow1.qb)={vdd}  v(xrow2.q)={vdd}  v(xrow2.qb)=0
-.ic v(xrow3.q)=0   v(xrow3.qb)={vdd}  v(xrow4.q)={vdd}  v(xrow4.qb)=0
-.ic v(xrow5.q)=0   v(xrow5.qb)={vdd}  v(xrow6.q)={vdd}  v(xrow6.qb)=0
-.ic v(xrow7.q)=0   v(xrow7.qb)={vdd}  v(xrow8.q)={vdd}  v(xrow8.qb)=0
-.ic v(xrow9.q)=0   v(xrow9.qb)={vdd}  v(xrow10.q)={vdd} v(xrow10.qb)=0
-.ic v(xrow11.q)=0  v(xrow11.qb)={vdd} v(xrow12.q)={vdd} v(xrow12.qb)=0
-.ic v(xrow13.q)=0  v(xrow13.qb)={vdd} v(xrow14.q)={vdd} v(xrow14.qb)=0
-.ic v(xrow15.q)=0  v(xrow15.qb)={vdd}
 .ends column
 
 * SUPPLY
@@ -85,7 +69,8 @@ xcol3 BL3 BLB3 WL D_ZERO PRE EQ_N WEN WDEN WWEN WWEN_N VDD 0 column lpu_qb=1.04u
 set num_threads=1
 save v(VDD) v(xcol0.xdut.q) v(xcol0.xdut.qb) v(xcol1.xdut.q) v(xcol1.xdut.qb)
 + v(xcol2.xdut.q) v(xcol2.xdut.qb) v(xcol3.xdut.q) v(xcol3.xdut.qb) v(BL0) v(BLB0) v(BL1) v(BLB1)
-tran 0.1n 41n
+* The edges are resolved by the time step control; 0.5 ns only caps the quiet stretches.
+tran 0.1n 41n 0 0.5n
 
 * STATE BEFORE AND AFTER
 meas tran q0_written find v(xcol0.xdut.q) at=20n

@@ -27,11 +27,16 @@ xhead5  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u 
 xhead6  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
 
 * VDDP DECOUPLING
-* NMOS gate capacitance, about 2 pF, carries the SAE and wordline edges so the header can stay small.
+* NMOS gate capacitance, about 4 pF, carries the SAE and wordline edges so the header can stay
+* small. It does not reach the plan's 60 mV of droop (doc/notes/standby-leakage.md).
 xdec0   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
 xdec1   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
 xdec2   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
 xdec3   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
+xdec4   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
+xdec5   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
+xdec6   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
+xdec7   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
 
 * VDDP READY
 * ISO stays high while asleep, and after wake until VDDP passes the switching point of this

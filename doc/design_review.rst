@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each finding below was shown by a
-concrete case worked through the plan. The first review gave R1 to R10, the second gave S1 to S3.
+The plan was reviewed twice before and during the first cut, and once more when it moved to a
+low-leakage cell and a sleeping periphery. Each finding below was shown by a concrete case worked
+through the plan. The first review gave R1 to R10, the second S1 to S3, and the review of the
+standby and energy change R11 to R15. R16 was found in the first cut's waveforms.
 The table keeps the failing case, its severity, what was done about it, and the bench or run that
 covers it. Rows still open are also listed in ``signoff/pending``.
 
@@ -117,3 +119,56 @@ covers it. Rows still open are also listed in ``signoff/pending``.
      - ``qcrit`` bisects both strike types with the cell storing 0 and storing 1, and reports the
        lower charge of the two states for each type.
      - ``qcrit`` prints the charge of each state beside ``qcrit_n_fc`` and ``qcrit_p_fc``.
+   * - R11
+     - After a read of 0x0000 at ff_hot CE goes low, VDDP floats down at about 1 V/us, and the Q
+       driver's PMOS gates, driven from VDDP, turn on below about 1.0 V and overpower the keeper,
+       so Q reads 0xFFFF without a read. The CE latch's gate settles at the sleeping VDDP too.
+     - serious
+     - Every signal from VDDP into VDD passes an isolation gate on VDD held idle while asleep
+       (precharge and equaliser gates high, Q-capture enables SAEQ and SAEQ_N off, the CE latch's
+       gate closed). Q is held by a static latch on VDD, and the capture stacks have their enable
+       device at the rail. Sleep is a set-reset state on VDD with CE high dominant.
+     - ``wake`` at ss_cold and ff_hot (project row ``standby_wake``) checks Q through at least
+       5 us of sleep and after wake.
+   * - R12
+     - CE rises 1 ns after a rising edge after a sleep. RBL has leaked low while asleep, so once
+       VDDP is up the detector would raise SAE for the rest of the high phase and Q would take the
+       sense latches' offset.
+     - serious
+     - The replica precharge is on while asleep or waking in either phase of CLK (RPRE_N isolated
+       low), so RBL is high when ISO falls. The Q-capture enables stay off until ISO falls.
+     - ``wake``, with its first wake 1 ns after a rising edge and Q checked before the next read.
+   * - R13
+     - CE falls 1 ns after the rising edge of a write and CLK stays high, so the access never ends
+       and the macro stays awake.
+     - minor
+     - Standby is CE low at a rising edge, with CLK then stopped in either phase. An access whose
+       edge saw CE high is held until the falling edge, and the README says so.
+     - Project row ``leakage_clk_high`` (bench ``leakage_high``) at ff_hot.
+   * - R14
+     - The leakage bench averaged 50 ns after CE fell, while VDDP and the floating bitlines take
+       1 to 10 us to settle at ff_hot; and a header that also restored the bitlines would need
+       about 290 um and leak twice its budget.
+     - serious
+     - The precharge devices sit on VDD with isolated gates, 0.26 um long, so the header
+       carries only logic current. The leakage bench runs until VDDP and two bitlines move by less
+       than 1 mV/us and averages over the last microsecond.
+     - ``leakage`` at ff_hot prints VDDP, two bitlines and their slopes beside ``standby_ua``, and
+       a project row holds the slopes.
+   * - R15
+     - SAE came 0.11 ns after the wordline, but the wordline fell 0.6 ns after SAE through ctrl and
+       the decoder, so every read drained its low bitlines; even a read without swing left the
+       mean near 3.5 pJ.
+     - serious
+     - The replica detector ends the read wordline at each driver (KILL_N into a NAND3), the sense
+       isolation is held until a written bitline is restored, the access device is 0.33 um, and
+       the write driver and the precharge gate logic were resized
+       (``doc/notes/energy-per-access.md``).
+     - ``energy`` at tt, with ``read_wl_pulses`` of 1.
+   * - R16
+     - At ss_cold a held Q was kicked 170 mV above VDD and 80 mV below ground at the end of each
+       read, held only by a weak keeper while the stacks beside it switched.
+     - minor
+     - Q is driven by a static inverter from a latch on VDD, and the capture stacks write the latch
+       node, not Q (``doc/notes/sense-output-latch.md``).
+     - ``access`` prints ``q_excursion_mv`` between reads beside ``access_ns``.

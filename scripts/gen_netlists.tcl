@@ -123,8 +123,9 @@ write_top [file join $root benches screen_top.spice] kunqcell array_screen
 
 # POWER-UP STATE OF THE BENCHES
 # A nominal run has no noise or mismatch, so a cell that no bench writes would sit at its metastable
-# point from the supply ramp on and draw several microamps. A 1 ns, 2 uA pull on one node of every
-# cell while the supply is at half its value settles the array into a fixed pseudo-random word.
+# point from the supply ramp on and draw several microamps. An 8 ns, 2 uA pull on one node of every
+# cell from 4 to 12 ns, while the supply ramps from a fifth to three fifths of its value, settles the
+# array into a fixed pseudo-random word before the cells can resolve on their own.
 # The extracted array is flat (xr0c0_q); the screen bench's schematic array keeps its hierarchy.
 proc write_powerup {path separator} {
     global rows columns
@@ -135,7 +136,7 @@ proc write_powerup {path separator} {
         for {set c 0} {$c < $columns} {incr c} {
             set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
             set node [expr {($seed >> 16) & 1 ? "q" : "qb"}]
-            puts $out "ipu_r${r}c${c} xdut.xarray.xr${r}c${c}$separator$node 0 pulse(0 2u 9n 0.1n 0.1n 1n 1)"
+            puts $out "ipu_r${r}c${c} xdut.xarray.xr${r}c${c}$separator$node 0 pulse(0 2u 4n 0.1n 0.1n 8n 1)"
         }
     }
     close $out

@@ -13,7 +13,8 @@ set bits 16
 
 # CYCLE PROGRAMS
 # W addr data: write, T addr data: weak write (TM_WW), R addr: read, S: CE low with CLK stopped low,
-# I: CE low with CLK running.
+# I: CE low with CLK running, H: CE low with CLK stopped high after its rising edge. A cycle may
+# end in -change TIME (its inputs change TIME after the previous rising edge) and -repeat COUNT.
 proc checkerboard {word inverse} {
     set value 0
     for {set b 0} {$b < 16} {incr b} {
@@ -45,6 +46,18 @@ set pairs {I {W 3 0x0000} {W 5 0xffff} {W 10 0x0000} {W 12 0xffff} {R 3} {R 5} {
 dict set programs setup [list [expr {$period - 0.5e-9}] $pairs]
 dict set programs hold [list 0.3e-9 $pairs]
 
+# STANDBY PROGRAMS
+# The pins hold their last level after the end of a program, so a leakage deck runs on for as
+# long as it needs. Each sleep of the wake program is 5.1 us with CLK stopped low. Its first wake
+# raises CE 1 ns after a rising edge that sampled CE low, the second t_wake before a rising edge.
+set t_wake 8e-9
+set high [lrange $leakage 0 end-7]
+lappend high H
+dict set programs leakage_high [list 11e-9 $high]
+dict set programs wake [list 11e-9 [list I {W 3 0x5a5a} {W 7 0xa5a5} {W 12 0xa5a5} {R 3} \
+    {S -repeat 255} I {R 12 -change 1e-9} {W 12 0x5a5a} {R 12} \
+    {S -repeat 255} [list R 7 -change [expr {$period - $t_wake}]] {W 7 0x5a5a} {R 7} I]]
+
 # PIN LEVELS OF ONE CYCLE
 proc levels {cycle previous} {
     lassign $cycle op addr data
@@ -54,6 +67,7 @@ proc levels {cycle previous} {
         T { dict set levels we 1; dict set levels tm_ww 1 }
         R {}
         S { dict set levels clk 0; dict set levels ce 0 }
+        H { dict set levels clk held; dict set levels ce 0 }
         I { dict set levels ce 0 }
         default { error "unknown cycle $cycle" }
     }
@@ -68,6 +82,25 @@ proc levels {cycle previous} {
 
 proc level {bit} { expr {$bit ? "{vdd}" : "0"} }
 
+proc options {entry change} {
+    set repeat 1
+    set cycle {}
+    for {set i 0} {$i < [llength $entry]} {incr i} {
+        set word [lindex $entry $i]
+        switch -- $word {
+            -change { set change [lindex $entry [incr i]] }
+            -repeat { set repeat [lindex $entry [incr i]] }
+            default { lappend cycle $word }
+        }
+    }
+    if {![string is double -strict $change] || ![string is integer -strict $repeat] || $repeat < 1} {
+        error "bad options in cycle $entry"
+    }
+    return [list $cycle $change $repeat]
+}
+
+proc ns {time} { format %.6g [expr {$time * 1e9}] }
+
 foreach {name program} $programs {
     lassign $program change cycles
     set pins [list clk ce we tm_ww a0 a1 a2 a3]
@@ -81,41 +114,59 @@ foreach {name program} $programs {
     }
 
     set k 0
-    foreach cycle $cycles {
-        set rise [expr {$first + $k * $period + $period / 2.0}]
-        set levels [levels $cycle $state]
-        set at [expr {$rise - $period + $change}]
-        foreach pin [lrange $pins 1 end] {
-            set old [dict get $state $pin]
-            set new [dict get $levels $pin]
-            if {$old != $new} {
-                dict lappend points $pin $at [level $old] [expr {$at + $edge}] [level $new]
+    set notes {}
+    foreach entry $cycles {
+        lassign [options $entry $change] cycle at_change repeat
+        set note "[expr {$repeat > 1 ? "cycles $k to [expr {$k + $repeat - 1}]" : "cycle $k"}]"
+        append note " at [ns [expr {$first + $k * $period}]] ns: $cycle"
+        if {$at_change != $change} {
+            append note ", inputs change [ns $at_change] ns after the rising edge"
+        }
+        lappend notes $note
+
+        for {set r 0} {$r < $repeat} {incr r} {
+            set rise [expr {$first + $k * $period + $period / 2.0}]
+            set levels [levels $cycle $state]
+            set at [expr {$rise - $period + $at_change}]
+            foreach pin [lrange $pins 1 end] {
+                set old [dict get $state $pin]
+                set new [dict get $levels $pin]
+                if {$old != $new} {
+                    dict lappend points $pin $at [level $old] [expr {$at + $edge}] [level $new]
+                }
+                dict set state $pin $new
             }
-            dict set state $pin $new
+
+            # CLK held high falls at the start of the next cycle that is not H
+            set clk [dict get $levels clk]
+            set start [expr {$rise - $period / 2.0}]
+            if {[dict get $state clk] eq "held" && $clk ne "held"} {
+                dict lappend points clk $start {{vdd}} [expr {$start + $edge}] 0
+            }
+            if {$clk eq "held" && [dict get $state clk] ne "held"} {
+                dict lappend points clk $rise 0 [expr {$rise + $edge}] {{vdd}}
+            }
+            if {$clk eq "1"} {
+                set fall [expr {$rise + $period / 2.0}]
+                dict lappend points clk $rise 0 [expr {$rise + $edge}] {{vdd}} $fall {{vdd}} [expr {$fall + $edge}] 0
+            }
+            dict set state clk $clk
+            dict set state addr [dict get $levels addr]
+            dict set state data [dict get $levels data]
+            incr k
         }
-        if {[dict get $levels clk]} {
-            set fall [expr {$rise + $period / 2.0}]
-            dict lappend points clk $rise 0 [expr {$rise + $edge}] {{vdd}} $fall {{vdd}} [expr {$fall + $edge}] 0
-        }
-        dict set state addr [dict get $levels addr]
-        dict set state data [dict get $levels data]
-        incr k
     }
     set stop [expr {$first + $k * $period + 2e-9}]
 
     set file [open [file join $out_dir $name.spice] w]
     puts $file "* Generated by scripts/gen_stimulus.tcl, do not edit."
-    puts $file "* $k cycles of 20 ns from 40 ns, inputs change [format %.3g [expr {$change * 1e9}]] ns after each rising edge of CLK, end at [format %.4g [expr {$stop * 1e9}]] ns"
-    set k 0
-    foreach cycle $cycles {
-        puts $file "* cycle $k at [format %.4g [expr {($first + $k * $period) * 1e9}]] ns: $cycle"
-        incr k
-    }
+    puts $file "* $k cycles of 20 ns from 40 ns, inputs change [format %.3g [expr {$change * 1e9}]] ns after each rising edge of CLK, end at [ns $stop] ns"
+    foreach note $notes { puts $file "* $note" }
     puts $file ""
     foreach pin $pins {
         set words {}
-        foreach {t v} [dict get $points $pin] { lappend words [format %.6g $t] $v }
-        lappend words [format %.6g $stop] [lindex $words end]
+        foreach {t v} [dict get $points $pin] { lappend words [format %.9g $t] $v }
+        lappend words [format %.9g $stop] [lindex $words end]
         puts $file "vs_$pin s_$pin 0 pwl("
         while {[llength $words] > 0} {
             puts $file "+ [join [lrange $words 0 11] { }]"

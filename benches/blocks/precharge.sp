@@ -1,6 +1,6 @@
 precharge recovery after a full write swing
 .lib cornerMOSlv.lib mos_ss
-.lib cornerCAP.lib cap_typ
+.lib cornerCAP.lib cap_wcs
 .include sg13g2_stdcell.spice
 .include ../../cells/bitcell.spice
 .include ../../cells/precharge.spice
@@ -16,15 +16,16 @@ vdd VDD 0 {vdd}
 vpre  pre_in  0 pwl(0 {vdd} 1n {vdd} 1.1n 0 6n 0 6.1n {vdd})
 vwen  wen_in  0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 vdata d_in    0 0
-xbuf_pre  PRE  pre_in   VDD 0 sg13g2_buf_2
 xinv_pre  pre_in_n pre_in VDD 0 sg13g2_inv_1
 xbuf_eq   EQ_N pre_in_n VDD 0 sg13g2_buf_2
 xbuf_wen  WEN  wen_in   VDD 0 sg13g2_buf_2
 xbuf_data D    d_in     VDD 0 sg13g2_buf_2
+xwire_eq  EQ_N 0 cparasitic c=10f
 
 * COLUMN
+* PRE_N is EQ_N here, and the column is awake (ISO_N high).
 xpre BL BLB PCB_BL PCB_BLB EQ_N VDD precharge
-xdrv BL BLB D PRE WEN WEN 0 VDD PCB_BL PCB_BLB VDD 0 writedrv
+xdrv BL BLB D EQ_N WEN WEN 0 VDD VDD PCB_BL PCB_BLB VDD VDD 0 writedrv
 xrow0  BL BLB 0 VDD 0 bitcell
 xrow1  BL BLB 0 VDD 0 bitcell
 xrow2  BL BLB 0 VDD 0 bitcell
@@ -46,11 +47,12 @@ xwire_blb BLB 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save v(VDD) v(PRE) v(BL) v(BLB)
+save v(VDD) v(EQ_N) v(BL) v(BLB)
 tran 10p 10n
+let half = v(VDD)[0]/2
 meas tran bl_low find v(BL) at=6n
 let target = v(VDD)[0] - 0.05
-meas tran t_pre when v(PRE)=0.54 rise=1
+meas tran t_pre when v(EQ_N)=$&half fall=1 from=6n
 meas tran t_bl when v(BL)=$&target rise=1 from=6n
 let precharge_ns = (t_bl - t_pre) * 1e9
 let bl_low_mv = bl_low * 1000

@@ -17,19 +17,20 @@ vpre  pre_in  0 pwl(0 {vdd} 1n {vdd} 1.1n 0 7n 0 7.1n {vdd})
 vwl   wl_in   0 pwl(0 0 1n 0 1.1n {vdd} 7n {vdd} 7.1n 0)
 vwen  wen_in  0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0)
 vdata d_in    0 0
-xbuf_pre  PRE  pre_in   VDD 0 sg13g2_buf_2
 xinv_pre  pre_in_n pre_in VDD 0 sg13g2_inv_1
 xbuf_eq   EQ_N pre_in_n VDD 0 sg13g2_buf_2
 xbuf_wen  WEN  wen_in   VDD 0 sg13g2_buf_2
 xbuf_data D    d_in     VDD 0 sg13g2_buf_2
+xwire_eq  EQ_N 0 cparasitic c=10f
 xwl_pre   WL_N wl_in    VDD 0 sg13g2_inv_2
 xwl_drv   WL   WL_N     VDD 0 sg13g2_inv_4
 xwire_wl  WL 0 cparasitic c=10f
 
 * COLUMN
-* the cell under test starts at q=1 and is written to 0
+* The cell under test starts at q=1 and is written to 0. PRE_N is EQ_N here, and the column is
+* awake (ISO_N high).
 xpre BL BLB PCB_BL PCB_BLB EQ_N VDD precharge
-xdrv BL BLB D PRE WEN WEN 0 VDD PCB_BL PCB_BLB VDD 0 writedrv
+xdrv BL BLB D EQ_N WEN WEN 0 VDD VDD PCB_BL PCB_BLB VDD VDD 0 writedrv
 xdut   BL BLB WL VDD 0 bitcell
 xrow1  BL BLB 0 VDD 0 bitcell
 xrow2  BL BLB 0 VDD 0 bitcell
@@ -55,7 +56,8 @@ set num_threads=1
 save v(VDD) v(WEN) v(xdut.q) v(xdut.qb) v(BL)
 tran 10p 8n
 let settled = 0.9 * v(VDD)[0]
-meas tran t_wen when v(WEN)=0.54 rise=1
+let half = v(VDD)[0]/2
+meas tran t_wen when v(WEN)=$&half rise=1
 meas tran t_flip when v(xdut.qb)=$&settled rise=1
 meas tran q_end find v(xdut.q) at=6.9n
 let write_ns = (t_flip - t_wen) * 1e9

@@ -1,6 +1,13 @@
 # Energy per access
 
-The energy row is missed. The first cut measured 4.44 pJ at tt (write 4.46 pJ, read 4.42 pJ) against the specification's 4 pJ, in the energy bench through `signoff sim` on the schematic.
+The energy row is met after the standby change: 3.79 pJ at tt (write 3.06 pJ, read 4.52 pJ)
+against the specification's 4 pJ, from the energy bench through `signoff sim` on the schematic
+periphery with the extracted array (section Attempt 4). The plan's budget was 3.6 pJ, so the
+result is 5% under the limit rather than 10%. The sections below keep the first cut's history.
+
+## First cut
+
+The first cut measured 4.44 pJ at tt (write 4.46 pJ, read 4.42 pJ) against the specification's 4 pJ, in the energy bench through `signoff sim` on the schematic.
 
 ## Where the charge goes
 
@@ -51,3 +58,46 @@ every cycle. The whole signoff run of commit ff4e63f gave 4.23 pJ, and the row s
 - The read discharges the low bitline fully, because the cell is sized for critical charge and reads about 200 uA. Closing the wordline sooner does not help unless it closes within about 0.1 ns of SAE, for example by a kill input at the wordline driver set by the replica detector.
 - WEN falls before the precharge returns, so each sense amplifier's latch node shares its charge with a bitline still at ground. Holding the isolation until the bitline is restored saves about 0.15 pC a write.
 - In a read, ctrl (0.91 pC), the sense amplifiers with Q (0.84 pC) and the timer with SAE (0.53 pC) each take about as much as the bitlines (0.94 pC).
+
+## Attempt 4: the standby change
+
+The cell, the precharge and the periphery all changed for standby (doc/notes/standby-leakage.md),
+and the energy work went with them.
+
+- The replica detector ends the read wordline at each row driver. The wordline NAND has a third
+  input, KILL_N, driven from the RBL detector beside the SAE driver, so the wordline falls about
+  0.15 ns after SAE at tt instead of 0.6 ns. The low bitline now stops near 0.55 V instead of
+  ground.
+- The cell's access device is 0.33 um instead of 0.6 um, and the precharge devices are 1.5 um at
+  0.26 um, so the bitlines carry less charge. The extracted inner bitline is 15.6 fF.
+- The sense isolation (SISO) is held through a write and about 1 ns past it, so the sense latch
+  nodes no longer share charge with a written bitline that is still at ground.
+- The write driver's data devices are 1 um over a 1.5 um foot (the 0.33 um access device is the
+  limit, not the driver), and its weak-leg steering devices 0.5 um, so D and WDEN carry less.
+- The precharge gate logic of each column is four near-minimum NAND2 on VDDP and two on VDD for the
+  isolation, in place of kit cells; all 32 switch in every access.
+
+Two slips were found on the way. With the isolation NAND added, the precharge and the equaliser
+turned off one stage after the wordline rose and fought the selected cell; ctrl now turns them off
+two stages ahead of WLEN (a buffer delays WLEN), and PRE_N reaches each precharge gate in two
+NAND stages. And the kit NAND2 used at first for the 32 precharge gates cost 0.36 pC an access more
+than the sized ones.
+
+Split at tt, 1.2 V, pC, from a copy of the energy run with one 0 V source for each block's supply
+(the header's current is the sum of the VDDP rows):
+
+| Block | Write | Read |
+|---|---|---|
+| ctrl (VDDP) | 1.29 | 0.85 |
+| rowdec (VDDP) | 0.17 | 0.20 |
+| timer (VDDP and its Q-enable drivers on VDD) | 0.00 | 0.76 |
+| write drivers and precharge gates (VDDP and VDD) | 0.54 | 0.46 |
+| sense amplifiers with the Q latch (VDDP and VDD) | 0.04 | 0.55 |
+| precharge and bitlines, replica column | 0.33 | 0.77 |
+| array | 0.21 | -0.06 |
+| sleep block (EQ_N, RPRE_N, CE path) | -0.03 | 0.24 |
+| total | 2.55 | 3.77 |
+
+The row is met, but ctrl is now the largest share in both cycles: 22 kit latches whose gate is
+toggled in every cycle, and in a write the 16 data latches and their loads. A latch bank with a
+shared clock pair would be the next step if the figure must fall further.

@@ -1,29 +1,22 @@
 # Weak-write flip boundary
 
-In a weak write the wordline is fully on, the bitline on the side of the stored 1 is pulled by the weak-leg sink, and the other bitline stays precharged. The sink carries half the current of a replica pull-up (0.5/0.26 um PMOS, gate at VSS, into a 4/1 um diode NMOS, mirrored by a 2/1 um sink). A cell flips when the sink asks for more than the largest current its pull-up can feed through the access device before the stored 1 reaches the trip point.
+In a weak write the wordline is fully on, the bitline on the side of the stored 1 is pulled by the weak-leg sink, and the other bitline stays precharged. The sink carries half the current of a replica pull-up (0.8/0.52 um PMOS, the cell's width at twice its length, gate at VSS, into a 4/1 um diode NMOS, mirrored by a 2/1 um sink). A cell flips when the sink asks for more than the largest current its pull-up can feed through the access device before the stored 1 reaches the trip point.
 
-We swept the pull-up length of both defect cells (lpu_q on the column storing 1, lpu_qb on the column storing 0) in copies of the weak_write testbench run by plain ngspice, with the write driver's 1 um steering devices and shared write foot. The runs are schematic, without mismatch, at tt (1.2 V, 27 C). The node voltage is the formerly high node of the defect cells at the end of the 10 ns weak write, the higher of the two.
+## Sweep after the standby change
 
-| Pull-up length (um) | Multiple of L | Flipped | Node at end (mV) |
-|---|---|---|---|
-| 0.13 | 1 | no | 1093 |
-| 0.195 | 1.5 | no | 1026 |
-| 0.2275 | 1.75 | no | 988 |
-| 0.26 | 2 | no | 932 |
-| 0.2925 | 2.25 | yes | 0 |
-| 0.325 | 2.5 | yes | 0 |
-| 0.39 | 3 | yes | 0 |
-| 0.52 | 4 | yes | 0 |
+The cell's pull-ups are now 0.8/0.26 um (L = 0.26 um), so the screened defect is a pull-up of 1.04 um. We swept the pull-up length of both defect cells (lpu_q on the column storing 1, lpu_qb on the column storing 0) from 1L to 4L in a copy of the weak_write bench run through `signoff sim` at each corner, on the schematic cell without mismatch, with the write driver's 0.5 um steering devices and 1.5 um precharge devices. The figure is the formerly high node of the defect cells at the end of the 10 ns weak write, the higher of the two, in volts; 0 means flipped. The healthy cells kept their data in all 30 runs.
 
-At tt the boundary lies between 2L and 2.25L. The healthy cells kept their data in every run.
+| Pull-up length (um) | Multiple of L | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| 0.26 | 1 | 1.088 | 0.999 | 1.181 | 0.995 | 0.975 |
+| 0.39 | 1.5 | 1.026 | 0.963 | 1.091 | 0.953 | 0.912 |
+| 0.52 | 2 | 0.916 | 0.914 | 0 | 0.899 | 0 |
+| 0.65 | 2.5 | 0 | 0 | 0 | 0 | 0 |
+| 0.78 | 3 | 0 | 0 | 0 | 0 | 0 |
+| 1.04 | 4 | 0 | 0 | 0 | 0 | 0 |
 
-The same sweep at the other corners, also schematic without mismatch, at lengths 0.195, 0.26, 0.325 and 0.39 um:
+The boundary lies between 2L and 2.5L at tt, ss_cold and sf_cold, and between 1.5L and 2L at ff_hot and fs_hot. A healthy cell (1L) keeps at least a factor of 1.5 in pull-up length to the boundary, and the defect (4L) at least a factor of 1.6, as before the change.
 
-| Corner | Longest kept (um) | Shortest flipped (um) |
-|---|---|---|
-| ss_cold | 0.26 | 0.325 |
-| sf_cold | 0.26 | 0.325 |
-| fs_hot | 0.195 | 0.26 |
-| ff_hot | 0.195 | 0.26 |
+## First cut
 
-The boundary therefore moves between 1.5L and 2.5L over the corners. That leaves at least a factor of 1.5 in pull-up length on the healthy side (fs_hot, ff_hot) and 1.6 on the defect side (ss_cold, sf_cold). A healthy cell's high node dips by about 110 mV at tt and returns to VDD once the wordline falls. A cell at 2L, just inside the boundary, ends the weak write at 932 mV.
+With the first cut's 0.5/0.13 um pull-ups the same sweep (0.13 to 0.52 um) put the boundary between 2L and 2.25L at tt and between 1.5L and 2.5L over the corners.
