@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all sim test tcltest signoff blocks layout clean
+.PHONY: all sim test tcltest signoff blocks crossings layout clean
 
 # The generated netlists and stimuli are committed, and rebuilt here from their scripts.
 all: layout
@@ -62,6 +62,11 @@ blocks:
 	done; \
 	rm -f benches/blocks/.spiceinit; \
 	exit $$status
+
+# Block decks and the cell and column benches once at the corner crossings, outside CI. Every run
+# is made before the target fails, and build/crossings/results.txt keeps failures too.
+crossings: all
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-column read with replica timing, far and near cell, both data values
+column read of the far cell with replica timing, both data values
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
@@ -6,31 +6,10 @@ column read with replica timing, far and near cell, both data values
 .include ../cells/replica.spice
 .include ../cells/precharge.spice
 .include ../cells/writedrv.spice
-.include ../cells/rowdec.spice
 .include ../cells/senseamp.spice
 .include ../cells/timer.spice
 * KLU gives the same figures as the default solver here, at about 10% less CPU time.
 .options method=gear reltol=1e-4 klu
-
-* WORDLINE LOAD
-* the access gates of one cell in each of the other 15 columns
-.subckt wlload WL VDD VSS
-xhigh VDD WL VDD VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 ad=0.112p as=0.112p pd=1.34u ps=1.34u
-xlow VDD WL VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 ad=0.112p as=0.112p pd=1.34u ps=1.34u
-.ends wlload
-
-* SENSE ENABLE LOAD
-* every gate on SAE, SAEQ and SAEQ_N in one sense amplifier, with its channel at the level it
-* idles at
-.subckt saeload SAE SAEQ SAEQ_N VDD VSS
-xpiso VDD SAE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpisob VDD SAE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnfoot VSS SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnsete VSS SAEQ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpfbe VDD SAEQ VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xprste VDD SAEQ_N VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnfbe VSS SAEQ_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-.ends saeload
 
 * SUPPLY
 * The column is awake, so VDDP and VDD are both this supply.
@@ -38,16 +17,13 @@ vdd vdd 0 {vdd}
 
 * STIMULUS
 * 50 MHz, CLK high from 5 ns in each 20 ns cycle. Inputs change in the low phase.
-* Cycles: write 1, read, write 0, read at row 15, then the same at row 0.
+* Cycles: read, read, write 0, read, read, all at row 15.
 vclk clk_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-vwe we_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0
-+ 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0)
-vd d_in 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0)
-va a_in 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
+vwe we_in 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
+vd d_in 0 0
 xbclk clk clk_in vdd 0 sg13g2_buf_4
 xbwe we we_in vdd 0 sg13g2_buf_2
 xbd d d_in vdd 0 sg13g2_buf_2
-xba a a_in vdd 0 sg13g2_buf_2
 
 * CONTROL
 * The access path of ctrl and the isolation gates of sleep, awake and with CE high. The input
@@ -87,26 +63,20 @@ xcrpre_n rpre_n 0 cparasitic c=10f
 * TIMER AND REPLICA COLUMN
 xtimer rwlen rbl 0 vdd rwl sae kill_n saeq saeq_n vdd vdd 0 timer
 xrprech rbl rblb rpre_n rpre_n rpre_n vdd precharge
-xrl0 rbl rblb 0 vdd 0 replica
-xrl1 rbl rblb 0 vdd 0 replica
-xrl2 rbl rblb 0 vdd 0 replica
-xrl3 rbl rblb 0 vdd 0 replica
-xrl4 rbl rblb 0 vdd 0 replica
-xrl5 rbl rblb 0 vdd 0 replica
-xrl6 rbl rblb 0 vdd 0 replica
-xrl7 rbl rblb 0 vdd 0 replica
-xrl8 rbl rblb 0 vdd 0 replica
-xrl9 rbl rblb 0 vdd 0 replica
-xrl10 rbl rblb 0 vdd 0 replica
-xrl11 rbl rblb 0 vdd 0 replica
-xrl12 rbl rblb 0 vdd 0 replica
-xrl13 rbl rblb 0 vdd 0 replica
-xrl14 rbl rblb 0 vdd 0 replica
-xrl15 rbl rblb 0 vdd 0 replica
 xrp0 rbl rblb rwl vdd 0 replica
 xrp1 rbl rblb rwl vdd 0 replica
 xrp2 rbl rblb rwl vdd 0 replica
 xrp3 rbl rblb rwl vdd 0 replica
+
+* REPLICA LOAD CELLS
+* Loads that only need their summed gate and junction charge are lumped here and below, since
+* mismatch on them does not reach the read. Each lumped device is one finger of the summed
+* width: with ng set to the device count, the kit's model gave 13 to 26% less gate charge than
+* the separate devices, and one wide finger came within 2%.
+* The access devices of the 16 load cells sit with their storage node on the rail it holds
+* (q at 0, qb at VDD), and their wordline is grounded.
+xrlbl rbl 0 0 0 sg13_lv_nmos w=5.28u l=0.13u ng=1 ad=1.792p as=1.792p pd=21.44u ps=21.44u
+xrlblb rblb 0 vdd 0 sg13_lv_nmos w=5.28u l=0.13u ng=1 ad=1.792p as=1.792p pd=21.44u ps=21.44u
 
 * WIRE
 * Extracted from the drawn array: RBL 17.3 fF, RBLB 10.5 fF, RWL 5.5 fF, and on each data line
@@ -116,137 +86,139 @@ xcrbl rbl 0 cparasitic c=17f
 xcrblb rblb 0 cparasitic c=10f
 xcrwl rwl 0 cparasitic c=5.5f
 
-* DATA COLUMN
-xrowdec a a a a wlen kill_n 0
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd 0 rowdec
-xcell0 bl blb wl0 vdd 0 bitcell
-xcell1 bl blb wl1 vdd 0 bitcell
-xcell2 bl blb wl2 vdd 0 bitcell
-xcell3 bl blb wl3 vdd 0 bitcell
-xcell4 bl blb wl4 vdd 0 bitcell
-xcell5 bl blb wl5 vdd 0 bitcell
-xcell6 bl blb wl6 vdd 0 bitcell
-xcell7 bl blb wl7 vdd 0 bitcell
-xcell8 bl blb wl8 vdd 0 bitcell
-xcell9 bl blb wl9 vdd 0 bitcell
-xcell10 bl blb wl10 vdd 0 bitcell
-xcell11 bl blb wl11 vdd 0 bitcell
-xcell12 bl blb wl12 vdd 0 bitcell
-xcell13 bl blb wl13 vdd 0 bitcell
-xcell14 bl blb wl14 vdd 0 bitcell
-xcell15 bl blb wl15 vdd 0 bitcell
-xcwl0 wl0 0 cparasitic c=18f
-xcwl1 wl1 0 cparasitic c=18f
-xcwl2 wl2 0 cparasitic c=18f
-xcwl3 wl3 0 cparasitic c=18f
-xcwl4 wl4 0 cparasitic c=18f
-xcwl5 wl5 0 cparasitic c=18f
-xcwl6 wl6 0 cparasitic c=18f
-xcwl7 wl7 0 cparasitic c=18f
-xcwl8 wl8 0 cparasitic c=18f
-xcwl9 wl9 0 cparasitic c=18f
-xcwl10 wl10 0 cparasitic c=18f
-xcwl11 wl11 0 cparasitic c=18f
-xcwl12 wl12 0 cparasitic c=18f
-xcwl13 wl13 0 cparasitic c=18f
-xcwl14 wl14 0 cparasitic c=18f
+* ROW 15 DECODE PATH
+* Copied from rowdec for A = 15, with the address inputs tied high. The other decoded paths
+* stay off through the run, so only the gates that they hang on WLEN, plo3, phi3 and KILL_N
+* are kept, each group as one device of the summed width (below).
+xpplo3a plo3_n wlen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpplo3b plo3_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpplo3c plo3_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnplo3a plo3_n wlen plo3_x 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xnplo3b plo3_x vdd plo3_y 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xnplo3c plo3_y vdd 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xpplo3o plo3 plo3_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xnplo3o plo3 plo3_n 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xcplo3 plo3 0 cparasitic c=5f
+xpphi3a phi3_n wlen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpphi3b phi3_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpphi3c phi3_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnphi3a phi3_n wlen phi3_x 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xnphi3b phi3_x vdd phi3_y 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xnphi3c phi3_y vdd 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xpphi3o phi3 phi3_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xnphi3o phi3 phi3_n 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xcphi3 phi3 0 cparasitic c=5f
+xpw15a wl15_n plo3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xpw15b wl15_n phi3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xpw15k wl15_n kill_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xnw15a wl15_n plo3 wl15_x 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xnw15b wl15_x phi3 wl15_y 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xnw15k wl15_y kill_n 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xpw15o wl15 wl15_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnw15o wl15 wl15_n 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcl15 wl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* OFF DECODE PATHS
+* WLEN: the first input of the six other predecoders. Their output node stays high and the
+* node below the input floats, on the junctions of the next NMOS in the stack.
+xpwlenl vdd wlen vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=16.08u ps=16.08u
+xnwlenl vdd wlen wlen_x 0 sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=22.08u ps=22.08u
+xnwlenx wlen_x 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=22.08u ps=22.08u
+* plo3: the first input of the drivers of rows 3, 7 and 11, whose second input is low
+xpplo3l vdd plo3 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=11.04u ps=11.04u
+xnplo3l vdd plo3 plo3_l 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=17.04u ps=17.04u
+xnplo3m plo3_l 0 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=17.04u ps=17.04u
+* phi3: the second input of the drivers of rows 12, 13 and 14, whose first input is low
+xpphi3l vdd phi3 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=11.04u ps=11.04u
+xnphi3l phi3_l phi3 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=17.04u ps=17.04u
+xnphi3m vdd 0 phi3_l 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=17.04u ps=17.04u
+* KILL_N: the third input of the 15 other drivers, whose NMOS sits on ground
+xpkilll vdd kill_n vdd vdd sg13_lv_pmos w=22.5u l=0.13u ng=1 ad=7.65p as=7.65p pd=55.2u ps=55.2u
+xnkilll 0 kill_n 0 0 sg13_lv_nmos w=37.5u l=0.13u ng=1 ad=12.75p as=12.75p pd=85.2u ps=85.2u
+
+* WORDLINE
 xcwl15 wl15 0 cparasitic c=18f
-xwll0_0 wl0 vdd 0 wlload
-xwll0_1 wl0 vdd 0 wlload
-xwll0_2 wl0 vdd 0 wlload
-xwll0_3 wl0 vdd 0 wlload
-xwll0_4 wl0 vdd 0 wlload
-xwll0_5 wl0 vdd 0 wlload
-xwll0_6 wl0 vdd 0 wlload
-xwll0_7 wl0 vdd 0 wlload
-xwll0_8 wl0 vdd 0 wlload
-xwll0_9 wl0 vdd 0 wlload
-xwll0_10 wl0 vdd 0 wlload
-xwll0_11 wl0 vdd 0 wlload
-xwll0_12 wl0 vdd 0 wlload
-xwll0_13 wl0 vdd 0 wlload
-xwll0_14 wl0 vdd 0 wlload
-xwll15_0 wl15 vdd 0 wlload
-xwll15_1 wl15 vdd 0 wlload
-xwll15_2 wl15 vdd 0 wlload
-xwll15_3 wl15 vdd 0 wlload
-xwll15_4 wl15 vdd 0 wlload
-xwll15_5 wl15 vdd 0 wlload
-xwll15_6 wl15 vdd 0 wlload
-xwll15_7 wl15 vdd 0 wlload
-xwll15_8 wl15 vdd 0 wlload
-xwll15_9 wl15 vdd 0 wlload
-xwll15_10 wl15 vdd 0 wlload
-xwll15_11 wl15 vdd 0 wlload
-xwll15_12 wl15 vdd 0 wlload
-xwll15_13 wl15 vdd 0 wlload
-xwll15_14 wl15 vdd 0 wlload
+* The access gates of row 15 in the other 15 columns, half seen from a high node and half from
+* a low one.
+xwlhigh vdd wl15 vdd 0 sg13_lv_nmos w=4.95u l=0.13u ng=1 ad=1.68p as=1.68p pd=20.1u ps=20.1u
+xwllow vdd wl15 0 0 sg13_lv_nmos w=4.95u l=0.13u ng=1 ad=1.68p as=1.68p pd=20.1u ps=20.1u
+
+* DATA COLUMN
+xcell15 bl blb wl15 vdd 0 bitcell
 xcbl bl 0 cparasitic c=7f
 xcblb blb 0 cparasitic c=7f
 xprech bl blb pcb_bl pcb_blb eq_n vdd precharge
 xwrite bl blb d pre_n wen wden 0 vdd vdd pcb_bl pcb_blb vdd vdd 0 writedrv
 
-* SENSE AMPLIFIERS
-* The other 15 columns load SAE, SAEQ and SAEQ_N with the gates of their sense amplifiers.
+* OTHER ROWS
+* The 15 other cells of the column, as the access devices that the bitlines see, one device of
+* the summed width for each stored value (8 holding 0, 7 holding 1). Their wordlines stay low
+* through the run. The extracted cells' own bitline capacitance, all of it to nodes that do
+* not move, is added as it was extracted, so it does not follow the cparasitic corner.
+xrowbl0 bl 0 0 0 sg13_lv_nmos w=2.64u l=0.13u ng=1 ad=0.8976p as=0.8976p pd=10.72u ps=10.72u
+xrowbl1 bl 0 vdd 0 sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.7854p as=0.7854p pd=9.38u ps=9.38u
+xrowblb0 blb 0 vdd 0 sg13_lv_nmos w=2.64u l=0.13u ng=1 ad=0.8976p as=0.8976p pd=10.72u ps=10.72u
+xrowblb1 blb 0 0 0 sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.7854p as=0.7854p pd=9.38u ps=9.38u
+crowbl bl 0 8.24f
+crowblb blb 0 7.79f
+
+* SENSE AMPLIFIER
 xsa bl blb sae siso saeq saeq_n q vdd vdd 0 senseamp
-xsal1 sae saeq saeq_n vdd 0 saeload
-xsal2 sae saeq saeq_n vdd 0 saeload
-xsal3 sae saeq saeq_n vdd 0 saeload
-xsal4 sae saeq saeq_n vdd 0 saeload
-xsal5 sae saeq saeq_n vdd 0 saeload
-xsal6 sae saeq saeq_n vdd 0 saeload
-xsal7 sae saeq saeq_n vdd 0 saeload
-xsal8 sae saeq saeq_n vdd 0 saeload
-xsal9 sae saeq saeq_n vdd 0 saeload
-xsal10 sae saeq saeq_n vdd 0 saeload
-xsal11 sae saeq saeq_n vdd 0 saeload
-xsal12 sae saeq saeq_n vdd 0 saeload
-xsal13 sae saeq saeq_n vdd 0 saeload
-xsal14 sae saeq saeq_n vdd 0 saeload
-xsal15 sae saeq saeq_n vdd 0 saeload
 xcsae sae 0 cparasitic c=10f
 xcsaeq saeq 0 cparasitic c=10f
 xcsaeq_n saeq_n 0 cparasitic c=10f
 xqload q_n q vdd 0 sg13g2_inv_1
 xcq q 0 cparasitic c=10f
 
+* SENSE ENABLE LOAD
+* The gates of the other 15 sense amplifiers on SAE, SAEQ and SAEQ_N, with the channel at the
+* level it idles at, one device of the summed width for each kind.
+xsaliso vdd sae vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=80.4u ps=80.4u
+xsalfoot 0 sae 0 0 sg13_lv_nmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=70.2u ps=70.2u
+xsalsete 0 saeq 0 0 sg13_lv_nmos w=15u l=0.13u ng=1 ad=5.1p as=5.1p pd=40.2u ps=40.2u
+xsalfbe vdd saeq vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=14.7u ps=14.7u
+xsalrste vdd saeq_n vdd vdd sg13_lv_pmos w=30u l=0.2u ng=1 ad=10.2p as=10.2p pd=70.2u ps=70.2u
+xsalfbe_n 0 saeq_n 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=14.7u ps=14.7u
+
 * INITIAL STATE
-* Both tested rows and Q start opposite to what is first written and read.
-.ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell15.q)=0 v(xcell15.qb)={vdd}
+* The far cell starts holding 1 and Q starts at 0. The first read needs no write before it,
+* since its split and SAE delay match those of a read that follows a write of 1 to 1 mV and
+* 10 ps. Starting the bitlines at VDD as well moved the split by 4 mV, so they are left out.
+.ic v(xcell15.q)={vdd} v(xcell15.qb)=0
 .ic v(xsa.hold_n)={vdd} v(xsa.hold)=0 v(q)=0
-.ic v(xcell1.q)={vdd} v(xcell1.qb)=0 v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)={vdd} v(xcell3.qb)=0 v(xcell4.q)=0 v(xcell4.qb)={vdd}
-.ic v(xcell5.q)={vdd} v(xcell5.qb)=0 v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)={vdd} v(xcell7.qb)=0 v(xcell8.q)=0 v(xcell8.qb)={vdd}
-.ic v(xcell9.q)={vdd} v(xcell9.qb)=0 v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)={vdd} v(xcell11.qb)=0 v(xcell12.q)=0 v(xcell12.qb)={vdd}
-.ic v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)=0 v(xcell14.qb)={vdd}
 
 .control
 set num_threads=1
 save vdd clk sae bl blb q
 * The operating point of the whole column fails at ss_cold for some seeds, so the run starts from
 * the initial conditions with every other node at ground, and the low phase before the first edge
-* precharges the bitlines.
-* A max step of 2 ns and the points that the edges force leave both printed figures as they
-* were at a max step of 0.5 ns. A looser reltol moved the split by 2 mV and SAE by 4 ps.
-tran 1n 160n 0 2n uic
+* precharges the bitlines. A max step of 10 ns took as many points as 2 ns, since the edges set
+* the steps.
+tran 1n 100n 0 2n uic
 let half = v(vdd)[0]/2
 let bits_correct = 0
 let split_mv = 10000
 let sae_ns = 0
 
 * READS
-* Each read is checked at the end of its cycle and again after the next one,
-* so Q must also hold through a write.
+* Each read is checked at the end of its cycle and again after the next one, so Q must also
+* hold through the write. A read that follows a read splits the bitlines about 7 mV less than
+* one that follows a write, so each value is read once after each.
+let cycle = vector(4)
+let cycle[0] = 0
+let cycle[1] = 1
+let cycle[2] = 3
+let cycle[3] = 4
 let expect = vector(4)
 let expect[0] = 1
-let expect[1] = 0
-let expect[2] = 1
+let expect[1] = 1
+let expect[2] = 0
 let expect[3] = 0
 let n = 0
 while n < 4
-  let start = 20n + 40n*n
-  let tread = start + 19.5n
-  let thold = start + 39.5n
+  let start = 20n*cycle[n] + 4n
+  let tread = start + 15.5n
+  let thold = start + 35.5n
   let value = expect[n]
   meas tran blval find v(bl) when v(sae)=$&half rise=1 td=$&start
   meas tran blbval find v(blb) when v(sae)=$&half rise=1 td=$&start

@@ -22,7 +22,8 @@ set num_threads=1
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-tran 0.5n 1542n
+* The bits and the wordline pulses are all this deck prints, so the quiet stretches may take 2 ns steps.
+tran 0.5n 1542n 0 2n
 let points = length(time)
 echo "points = $&points"
 

@@ -2,12 +2,18 @@
 * Both ramp from 0 V over 20 ns, before the first cycle at 40 ns, so the operating point is
 * the trivial one at 0 V. At full supply it failed at ss_cold (doc/notes/convergence.md).
 * The macro has its own source, so the pin drivers and loads are not counted in its current.
-vdd vdd 0 pwl(0 0 20n {vdd})
-vmacro vddm 0 pwl(0 0 20n {vdd})
+* A vertex every nanosecond holds the step inside the ramp to 1 ns, since the long standby decks
+* run with a max step of 20 to 50 ns and stopped with a time step too small in the ramp at ss_cold.
+vdd vdd 0 pwl(0 0 1n {vdd*0.05} 2n {vdd*0.10} 3n {vdd*0.15} 4n {vdd*0.20} 5n {vdd*0.25} 6n {vdd*0.30} 7n {vdd*0.35} 8n {vdd*0.40} 9n {vdd*0.45} 10n {vdd*0.50}
++ 11n {vdd*0.55} 12n {vdd*0.60} 13n {vdd*0.65} 14n {vdd*0.70} 15n {vdd*0.75} 16n {vdd*0.80} 17n {vdd*0.85} 18n {vdd*0.90} 19n {vdd*0.95} 20n {vdd*1.00})
+vmacro vddm 0 pwl(0 0 1n {vdd*0.05} 2n {vdd*0.10} 3n {vdd*0.15} 4n {vdd*0.20} 5n {vdd*0.25} 6n {vdd*0.30} 7n {vdd*0.35} 8n {vdd*0.40} 9n {vdd*0.45} 10n {vdd*0.50}
++ 11n {vdd*0.55} 12n {vdd*0.60} 13n {vdd*0.65} 14n {vdd*0.70} 15n {vdd*0.75} 16n {vdd*0.80} 17n {vdd*0.85} 18n {vdd*0.90} 19n {vdd*0.95} 20n {vdd*1.00})
 
-* At the default reltol the kit's models stop with a time step too small on the input edges of
-* the first write; 5e-4 runs through.
-.options method=gear reltol=5e-4
+* Trapezoidal integration with KLU: gear at reltol 5e-4 stopped with a time step too small in the
+* supply ramp at sf_cold once the array was extracted, and trap ran through at every corner. Trap
+* took 39% fewer CPU seconds than gear on the energy deck and KLU a further 23%, and neither moved
+* a printed bit; the energy figure moved by 0.6% (doc/notes/convergence.md).
+.options method=trap reltol=5e-4 klu
 
 * MACRO
 xdut CLK CE WE TM_WW A0 A1 A2 A3

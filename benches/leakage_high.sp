@@ -27,13 +27,13 @@ save i(vmacro) v(xdut.vddp) v(xdut.bl0) v(xdut.blb0) v(xdut.xarray.xr0c0_q) v(xd
 
 * CE falls at 381 ns, after the last write, and CLK rises at 390 ns and stays high.
 * The max step is 50 ns, so that the settled part costs few points.
-tran 0.5n 12u 0 50n
+tran 0.5n 20u 0 50n
 let points = length(time)
 echo "points = $&points"
 
 * STANDBY CURRENT
 * averaged over the last microsecond
-let stop = time[length(time) - 1]
+let stop = time[length(time) - 1] - 1e-9
 let start = stop - 1u
 meas tran standby_avg avg i(vmacro) from=$&start to=$&stop
 let standby = -standby_avg * 1e6

@@ -25,7 +25,8 @@ kunqcell wake: two sleeps of 5.1 us, woken in the high phase and t_wake before a
 * VDDP, RBL and the bitlines are pulled to ground in the middle of each sleep and released 1 us
 * before its wake. At ss_cold they would take milliseconds to float down, and the wake from a
 * discharged periphery is the slow one. The sources carry no current outside these windows.
-vaid aid 0 pwl(0 0 1.2u 0 1.21u 1 4.2u 1 4.21u 0 6.4u 0 6.41u 1 9.4u 1 9.41u 0)
+* The pull ramps in over 100 ns, since a 10 ps step stopped ss_cold with a time step too small.
+vaid aid 0 pwl(0 0 1.2u 0 1.3u 1 4.1u 1 4.2u 0 6.4u 0 6.5u 1 9.3u 1 9.4u 0)
 baid0 xdut.vddp 0 i=1m*v(aid)*v(xdut.vddp)
 baid1 xdut.rbl 0 i=1m*v(aid)*v(xdut.rbl)
 baid2 xdut.bl0 0 i=1m*v(aid)*v(xdut.bl0)

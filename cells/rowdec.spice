@@ -14,7 +14,7 @@ xna3n a3_n A3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 
 * PREDECODERS
 * WLEN sits at the top of the NAND3 stack since it arrives last.
-* Each line drives four NAND2 inputs and its wire across the rows.
+* Each line drives four NAND3 inputs and its wire across the rows.
 xpplo0a plo0_n WLEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpplo0b plo0_n a1_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpplo0c plo0_n a0_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

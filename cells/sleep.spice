@@ -15,16 +15,30 @@ xset    set     ce_r_n PATH_OFF ISO_N VDD VSS sg13g2_and3_1
 xslp    slp     ce_b slp_n VDD VSS sg13g2_nor2_1
 xslpn   slp_n   set slp VDD VSS sg13g2_nor2_1
 
+* POWER-UP STATE
+* Gate capacitance that holds slp_n low and pulls slp up with VDD, so the latch powers up asleep.
+* Left balanced it stayed near mid-rail through the supply ramp at ss_cold and then switched the
+* header at full strength at once (doc/notes/sleep-latch.md).
+xporn   VSS slp_n VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xporp   VDD slp VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* HEADER GATE
+* The latch sees one buffer input, and ISO is raised from the buffered gate, so the set pulse,
+* which ISO_N ends, always outlasts the latch's own transition. With the header's 70 um on slp
+* the set pulse ended first and the latch oscillated (doc/notes/sleep-latch.md).
+xhdr    hdr     slp     VDD VSS sg13g2_buf_4
+xhdrn   hdr_n   hdr     VDD VSS sg13g2_inv_1
+
 * HEADER
 * Carries only the periphery's logic current; the bitline restore draws on VDD through the
 * precharge devices. 0.26 um for a sixth of the off current at 0.13 um.
-xhead0  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
-xhead1  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
-xhead2  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
-xhead3  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
-xhead4  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
-xhead5  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
-xhead6  VDDP slp VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead0  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead1  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead2  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead3  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead4  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead5  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead6  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
 
 * VDDP DECOUPLING
 * NMOS gate capacitance, about 4 pF, carries the SAE and wordline edges so the header can stay
@@ -42,9 +56,9 @@ xdec7   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=
 * ISO stays high while asleep, and after wake until VDDP passes the switching point of this
 * NAND. The narrow, long NMOS on VDDP puts that point well above mid-rail.
 xrdyp1  ISO VDDP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrdyp2  ISO slp_n VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrdyp2  ISO hdr_n VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xrdyn1  ISO VDDP rdy_x VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrdyn2  rdy_x slp_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdyn2  rdy_x hdr_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xison   ISO_N   ISO     VDD VSS sg13g2_inv_2
 
 * ISOLATION TO VDD

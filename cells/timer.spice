@@ -77,7 +77,7 @@ xnbuf sae_n det VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68
 xpsae SAE sae_n VDDP VDDP sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xnsae SAE sae_n VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
-* Q CAPTURE ENABLES ON VDDP
+* Q CAPTURE ENABLES ON VDD
 * In parallel with the SAE driver, one stage from det and sae_n, so the sense amplifiers' Q
 * stacks open within a gate of SAE. ISO holds them off while asleep or waking.
 xpqen1 SAEQ_N det    VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -61,7 +61,8 @@ meas tran wwen_write find v(wwen) at=35n
 meas tran wden_weak find v(wden) at=55n
 meas tran wwen_weak find v(wwen) at=55n
 meas tran t_siso trig v(wen) val=$&half fall=1 targ v(siso) val=$&half fall=1
-meas tran wen_low max v(wen) from=40.5n to=49.5n
+* WEN takes about 0.46 ns to fall at ss, -40 C, 1.08 V, so the window opens 1 ns after CLK falls.
+meas tran wen_low max v(wen) from=41n to=49.5n
 let wden_write_mv = wden_write*1e3
 let wwen_write_mv = wwen_write*1e3
 let wden_weak_mv = wden_weak*1e3
