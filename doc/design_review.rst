@@ -44,10 +44,11 @@ covers it. Rows still open are also listed in ``signoff/pending``.
    * - R4
      - A leakage run from an unknown state can leave a cell or latch metastable, or a write path on.
      - serious
-     - The bench writes a checkerboard through the pins, then stops CLK low with CE low and
-       averages after 50 ns. Wordlines and write enables are gated by the high phase of CLK.
+     - The bench writes a checkerboard through the pins, then stops CLK low with CE low.
+       Wordlines and write enables are gated by the high phase of CLK. Since the standby change it
+       runs 20 us and averages over the last microsecond (R14), and every cell of the macro benches
+       is set during the supply ramp (``doc/notes/power-up-state.md``).
      - ``leakage`` at ff_hot, with the node voltages of two cells printed beside the current.
-       The row itself is missed (``doc/notes/standby-leakage.md``), open in ``signoff/pending``.
    * - R5
      - A sampled row whose figure is the same in every seed is refused, so a working 0/1 bench fails.
      - serious
@@ -57,10 +58,12 @@ covers it. Rows still open are also listed in ``signoff/pending``.
    * - R6
      - A near-minimum cell has about 2.2 fF per storage node and misses 5 fC at fs_hot.
      - serious
-     - The cell has a 0.5 um pull-up, 1.0 um pull-down and 0.6 um access device, sized for at
-       least 4 fF and 50 uA of pull-up current at fs_hot, with writes still winning at sf_cold.
-     - ``qcrit`` at every corner with 100 seeds (schematic only until the cell is drawn), and the
-       writes of ``function`` at sf_cold.
+     - The first cut had a 0.5 um pull-up, 1.0 um pull-down and 0.6 um access device. For
+       standby the cell became 0.8/0.26 um pull-ups, 0.5/0.13 um pull-downs and 0.33/0.13 um
+       access devices, with the same pull-up current and more gate charge on each node; its
+       nominal critical charge at fs_hot is 11 fC (off NMOS) on the schematic cell.
+     - ``qcrit`` at every corner with 100 seeds on the extracted cell, and the writes of
+       ``function`` at sf_cold.
    * - R7
      - The function bench could take 25 to 50 minutes a corner, or 110 minutes with a 10 ps step.
      - serious
@@ -75,15 +78,17 @@ covers it. Rows still open are also listed in ``signoff/pending``.
      - A planted circuit fault aimed at a function row would rerun it at every corner and double
        the CI time.
      - serious
-     - Circuit faults will aim at the short single-corner rows (``access_time``, ``leakage``,
-       ``energy``). No fault is planted yet.
-     - Open, listed in ``signoff/pending``.
+     - Circuit faults aim at the short single-corner rows (``access_time``, ``leakage``,
+       ``energy``). The first, wordline clamps wired to iso_n, fails ``energy`` at tt (4.47 pJ in a
+       ``signoff sim`` of the patched tree).
+     - The ``faults`` check of ``signoff run``. The fault that moves a model figure is open with
+       the model, listed in ``signoff/pending``.
    * - R9
      - The periphery energy was budgeted at half its real value.
      - minor
-     - Latches replace flip-flops. The energy row is still missed, see
-       ``doc/notes/energy-per-access.md``.
-     - ``energy`` at tt. Open, listed in ``signoff/pending``.
+     - Latches replace flip-flops. After the standby change (R15) the row is met, with ctrl the
+       largest share of both cycles (``doc/notes/energy-per-access.md``).
+     - ``energy`` at tt.
    * - R10
      - Writing both patterns before any read leaves only 256 bits to read.
      - minor

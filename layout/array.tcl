@@ -3,20 +3,7 @@ set columns 16
 set replica_pulldowns 4
 set pitch 3.6
 
-proc rect {type x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $type
-}
-
-proc via {type x y} {
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc port_label {type text x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $text c $type
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Odd rows are mirrored in y, so that neighbours share the rails and the ties.
 proc place {cell name column row flip_x} {

@@ -7,26 +7,7 @@
 set half_width 1.8
 set height 3.6
 
-# GEOMETRY HELPERS
-proc rect {type x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $type
-}
-
-proc contact {type x y} {
-    rect $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-}
-
-# Magic's via types include the minimum metal enclosure, so they are drawn 0.2 um square.
-proc via {type x y} {
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc label_on {type text x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $text c $type
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # DEVICES
 # The kit's generators draw each device at the origin of a cell of its own, without gate contacts
@@ -148,11 +129,11 @@ proc draw_cell {name variant} {
 
     # PORTS
     if {$variant eq "replica"} { set bitlines {RBL RBLB} } else { set bitlines {BL BLB} }
-    label_on metal2 [lindex $bitlines 0] -1.65 0.8 -1.41 0.9
-    label_on metal2 [lindex $bitlines 1] 1.41 0.8 1.65 0.9
-    label_on metal3 WL -0.5 0.33 -0.3 0.57
-    label_on metal1 VDD -1.0 [expr {$h - 0.15}] -0.8 [expr {$h + 0.15}]
-    label_on metal1 VSS -1.0 -0.15 -0.8 0.15
+    port_label metal2 [lindex $bitlines 0] -1.65 0.8 -1.41 0.9
+    port_label metal2 [lindex $bitlines 1] 1.41 0.8 1.65 0.9
+    port_label metal3 WL -0.5 0.33 -0.3 0.57
+    port_label metal1 VDD -1.0 [expr {$h - 0.15}] -0.8 [expr {$h + 0.15}]
+    port_label metal1 VSS -1.0 -0.15 -0.8 0.15
     box values -0.72 1.5 -0.6 1.5
     label q c metal1
     box values 0.6 1.3 0.72 1.3

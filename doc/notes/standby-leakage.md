@@ -1,10 +1,58 @@
 # Standby leakage
 
-The leakage row is missed: 3.37 uA at ff_hot (1.32 V, 85 C) on the schematic against the
-specification's 1 uA. No attempt at a fix has been made yet; this note records where the current
-goes, from which the fix has to start.
+The leakage row is met: 0.72 uA at ff_hot (1.32 V, 85 C) against the specification's 1 uA, from
+the leakage bench through `signoff sim` on the schematic periphery with the extracted array, 20 us
+after CE fell with CLK stopped low, averaged over the last microsecond. The clock-stopped-high
+case (bench leakage_high) gives the same 0.72 uA. The first cut drew 3.37 uA.
+
+## What changed
+
+- The cell's pull-ups are 0.8/0.26 um, a sixth of the 0.13 um device's off current for about the
+  same drive, and the pull-downs (0.5 um) and access devices (0.33 um) are as narrow as read
+  margin and writes at sf_cold allow. An operating point of one cell at ff_hot, bitlines at VDD,
+  gave 1.66 nA from VDD (1.88 nA with 0.6 um pull-downs, 1.45 nA with 0.4 um).
+- The periphery (ctrl, rowdec, timer, write drivers, sense amplifiers) runs from VDDP behind a
+  70 um, 0.26 um PMOS header in cells/sleep.spice, which opens while CE is low. The cells, the
+  precharge and equaliser devices, the CE latch, the sleep state and the Q latches stay on VDD.
+- Every signal from VDDP into VDD passes an isolation gate held idle while asleep, the wordlines
+  and RWL are clamped, and the precharge devices are off, so the bitlines float down.
 
 ## Where the current goes
+
+Split of the same run at ff_hot, one 0 V source on each block's supply, averaged over 19 to 20 us.
+The header row is the sum of the VDDP currents, which all flow through the header.
+
+| Part | Measured (nA) | Plan's budget (nA) |
+|---|---|---|
+| array: 256 cells and 20 replica cells, with the floating bitlines' share | 476 | 500 for the cells, 150 for the floating bitlines |
+| precharge devices, data and replica | 41 | (in the bitlines' line) |
+| header, off | 38 | 50 |
+| sleep block on VDD: CE latch, sleep state, ready detector, isolation gates, buffers | 83 | 100 for header, clamps, sleep control, isolation and Q hold together |
+| sense amplifiers' Q latches and Q inverters on VDD | 54 | (same line) |
+| isolation gates of the precharge in the write drivers | 13 | (same line) |
+| Q-capture enable drivers in the timer | 17 | (same line) |
+| total | 721 | 800 |
+
+The cells and bitlines come in under their lines, because the floating bitlines settle near 67 mV
+at ff_hot, where the access devices on the stored-1 side leak little. The always-on logic
+(sleep block, Q hold, isolation, enables: 167 nA with the header's 38) is over the plan's 150 nA
+line for that group; the kit cells used for the sleep state and isolation leak several nA each
+through their 1.12 um, 0.13 um PMOS. The total is 10% under the plan.
+
+The floating nets settle slowly: VDDP sits at 9 mV and the two bitlines at 67 mV after 20 us, and
+the largest slope over the last microsecond is printed beside the current and held to 1 mV/us by
+the project row leakage_settled.
+
+## VDDP droop
+
+The plan asked for at most 60 mV of VDDP droop in an access at ss_cold. The header is held to
+its off-current budget (38 nA for 70 um at 0.26 um), and with 4 pF of gate capacitance on VDDP the
+sleep block bench gives 118 mV for a 2 mA, 1 ns load at ss_cold (120 mV at the worst crossing).
+Halving the droop would need about 140 um of header, whose off current alone would take most of
+the always-on line. The droop slows the periphery but no row moves past its limit: access time,
+setup, hold and function are measured with it. The miss is listed in signoff/pending.
+
+## First cut: where the current went
 
 We split the macro supply in a copy of the leakage run, one 0 V source for each kind of block, and
 averaged each over the same window as the row (430 to 520 ns, CE low and CLK stopped low after a
@@ -52,5 +100,4 @@ pull-downs and access devices are already at their best length, and the 0.5/0.13
 - The periphery's 1.5 uA needs longer PMOS in the wordline drivers and predecoder outputs, which
   stay off in standby, and fewer or smaller latches.
 
-Each is a cell or block change that reruns every row, so it is left for a later change; the row
-stays in signoff/pending with this figure.
+The change below took all three.
