@@ -209,10 +209,10 @@ proc banded {args} {
     return $slabs
 }
 
-# Rectangles from slabs {y1 y2 intervals}, each interval carried up through the slabs that
-# repeat it.
-proc slab_rects {slabs} {
-    set rects {}
+# Stacks of equal intervals from slabs {y1 y2 intervals}: each interval is carried up through the
+# slabs that repeat it and touch, and each stack is returned as {a b bottom top}.
+proc stacks {slabs} {
+    set result {}
     set open {}
     foreach slab $slabs {
         lassign $slab y1 y2 intervals
@@ -228,13 +228,19 @@ proc slab_rects {slabs} {
             }
             dict set next "$a $b" [list $bottom $y2]
         }
-        dict for {interval span} $open {
-            lappend rects [list [lindex $interval 0] [lindex $span 0] [lindex $interval 1] [lindex $span 1]]
-        }
+        dict for {interval span} $open { lappend result [concat $interval $span] }
         set open $next
     }
-    dict for {interval span} $open {
-        lappend rects [list [lindex $interval 0] [lindex $span 0] [lindex $interval 1] [lindex $span 1]]
+    dict for {interval span} $open { lappend result [concat $interval $span] }
+    return $result
+}
+
+# Rectangles {x1 y1 x2 y2} from slabs {y1 y2 intervals}.
+proc slab_rects {slabs} {
+    set rects {}
+    foreach stack [stacks $slabs] {
+        lassign $stack a b bottom top
+        lappend rects [list $a $bottom $b $top]
     }
     return $rects
 }
@@ -336,8 +342,7 @@ proc count_pieces {region} {
 # and the length that it spans is the parallel run. A notch of one shape counts as a space.
 # Returns {gap run x y} for gaps across x, with (x, y) the lower end of the left edge.
 proc facing_runs {metal wide} {
-    set runs {}
-    set open {}
+    set gap_slabs {}
     foreach slab [banded $metal $wide] {
         lassign $slab y1 y2 metal_intervals wide_intervals
         set wide_starts {}
@@ -347,29 +352,17 @@ proc facing_runs {metal wide} {
             dict set wide_ends $b 1
         }
 
-        set next {}
+        set gaps {}
         foreach {- left} [lrange $metal_intervals 0 end-2] {right -} [lrange $metal_intervals 2 end] {
             if {![dict exists $wide_ends $left] && ![dict exists $wide_starts $right]} continue
-            set bottom $y1
-            if {[dict exists $open "$left $right"]} {
-                lassign [dict get $open "$left $right"] start top
-                if {$top == $y1} {
-                    set bottom $start
-                    dict unset open "$left $right"
-                }
-            }
-            dict set next "$left $right" [list $bottom $y2]
+            lappend gaps $left $right
         }
-        dict for {gap span} $open {
-            lassign $gap left right
-            lassign $span bottom top
-            lappend runs [list [expr {$right - $left}] [expr {$top - $bottom}] $left $bottom]
-        }
-        set open $next
+        lappend gap_slabs [list $y1 $y2 $gaps]
     }
-    dict for {gap span} $open {
-        lassign $gap left right
-        lassign $span bottom top
+
+    set runs {}
+    foreach stack [stacks $gap_slabs] {
+        lassign $stack left right bottom top
         lappend runs [list [expr {$right - $left}] [expr {$top - $bottom}] $left $bottom]
     }
     return $runs
