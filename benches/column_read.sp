@@ -8,8 +8,10 @@ column read of the far cell with replica timing, both data values
 .include ../cells/writedrv.spice
 .include ../cells/senseamp.spice
 .include ../cells/timer.spice
-* KLU gives the same figures as the default solver here, at about 10% less CPU time.
-.options method=gear reltol=1e-4 klu
+* KLU gives the same figures as the default solver here, at about 10% less CPU time. Gear
+* stopped with a time step too small on a clock edge at tt for one mismatch seed (24); trap runs
+* it through (doc/notes/convergence.md).
+.options method=trap reltol=1e-4 klu
 
 * SUPPLY
 * The column is awake, so VDDP and VDD are both this supply.
@@ -195,6 +197,13 @@ save vdd clk sae bl blb q
 * precharges the bitlines. A max step of 10 ns took as many points as 2 ns, since the edges set
 * the steps.
 tran 1n 100n 0 2n uic
+
+* A transient that stops early leaves every later measure at its old value, so it voids the run.
+let end_time = time[length(time) - 1]
+if end_time < 99.9e-9
+  echo "Error: the transient stopped at $&end_time s"
+  quit 1
+end
 let half = v(vdd)[0]/2
 let bits_correct = 0
 let split_mv = 10000
