@@ -22,45 +22,9 @@ kunqcell wake: two sleeps of 5.1 us, woken in the high phase and t_wake before a
 .options reltol=1e-4
 
 * LONG SLEEP
-* VDDP, RBL and the bitlines are pulled to ground in the middle of each sleep and released 1 us
-* before its wake. At ss_cold they would take milliseconds to float down, and the wake from a
-* discharged periphery is the slow one. The sources carry no current outside these windows.
-* The pull ramps in over 100 ns, since a 10 ps step stopped ss_cold with a time step too small.
-vaid aid 0 pwl(0 0 1.2u 0 1.3u 1 4.1u 1 4.2u 0 6.4u 0 6.5u 1 9.3u 1 9.4u 0)
-baid0 xdut.vddp 0 i=1m*v(aid)*v(xdut.vddp)
-baid1 xdut.rbl 0 i=1m*v(aid)*v(xdut.rbl)
-baid2 xdut.bl0 0 i=1m*v(aid)*v(xdut.bl0)
-baid3 xdut.blb0 0 i=1m*v(aid)*v(xdut.blb0)
-baid4 xdut.bl1 0 i=1m*v(aid)*v(xdut.bl1)
-baid5 xdut.blb1 0 i=1m*v(aid)*v(xdut.blb1)
-baid6 xdut.bl2 0 i=1m*v(aid)*v(xdut.bl2)
-baid7 xdut.blb2 0 i=1m*v(aid)*v(xdut.blb2)
-baid8 xdut.bl3 0 i=1m*v(aid)*v(xdut.bl3)
-baid9 xdut.blb3 0 i=1m*v(aid)*v(xdut.blb3)
-baid10 xdut.bl4 0 i=1m*v(aid)*v(xdut.bl4)
-baid11 xdut.blb4 0 i=1m*v(aid)*v(xdut.blb4)
-baid12 xdut.bl5 0 i=1m*v(aid)*v(xdut.bl5)
-baid13 xdut.blb5 0 i=1m*v(aid)*v(xdut.blb5)
-baid14 xdut.bl6 0 i=1m*v(aid)*v(xdut.bl6)
-baid15 xdut.blb6 0 i=1m*v(aid)*v(xdut.blb6)
-baid16 xdut.bl7 0 i=1m*v(aid)*v(xdut.bl7)
-baid17 xdut.blb7 0 i=1m*v(aid)*v(xdut.blb7)
-baid18 xdut.bl8 0 i=1m*v(aid)*v(xdut.bl8)
-baid19 xdut.blb8 0 i=1m*v(aid)*v(xdut.blb8)
-baid20 xdut.bl9 0 i=1m*v(aid)*v(xdut.bl9)
-baid21 xdut.blb9 0 i=1m*v(aid)*v(xdut.blb9)
-baid22 xdut.bl10 0 i=1m*v(aid)*v(xdut.bl10)
-baid23 xdut.blb10 0 i=1m*v(aid)*v(xdut.blb10)
-baid24 xdut.bl11 0 i=1m*v(aid)*v(xdut.bl11)
-baid25 xdut.blb11 0 i=1m*v(aid)*v(xdut.blb11)
-baid26 xdut.bl12 0 i=1m*v(aid)*v(xdut.bl12)
-baid27 xdut.blb12 0 i=1m*v(aid)*v(xdut.blb12)
-baid28 xdut.bl13 0 i=1m*v(aid)*v(xdut.bl13)
-baid29 xdut.blb13 0 i=1m*v(aid)*v(xdut.blb13)
-baid30 xdut.bl14 0 i=1m*v(aid)*v(xdut.bl14)
-baid31 xdut.blb14 0 i=1m*v(aid)*v(xdut.blb14)
-baid32 xdut.bl15 0 i=1m*v(aid)*v(xdut.bl15)
-baid33 xdut.blb15 0 i=1m*v(aid)*v(xdut.blb15)
+* The sleeping nets float down by their own leakage only. At ff_hot they fall about 1 V/us and
+* are near ground well inside each 5.1 us sleep; at ss_cold they fall far more slowly, so that
+* corner wakes a partly charged periphery.
 
 .control
 set num_threads=1

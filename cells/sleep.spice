@@ -25,8 +25,10 @@ xporp   VDD slp VDD VDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u p
 * HEADER GATE
 * The latch sees one buffer input, and ISO is raised from the buffered gate, so the set pulse,
 * which ISO_N ends, always outlasts the latch's own transition. With the header's 70 um on slp
-* the set pulse ended first and the latch oscillated (doc/notes/sleep-latch.md).
-xhdr    hdr     slp     VDD VSS sg13g2_buf_4
+* the set pulse ended first and the latch oscillated (doc/notes/sleep-latch.md). A _1 buffer
+* opens the header over about a nanosecond, which limits the inrush into VDDP; with a _4 the
+* setup bench stopped with a time step too small in its first wake at ss_cold.
+xhdr    hdr     slp     VDD VSS sg13g2_buf_1
 xhdrn   hdr_n   hdr     VDD VSS sg13g2_inv_1
 
 * HEADER

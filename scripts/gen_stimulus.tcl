@@ -42,7 +42,10 @@ for {set w 0} {$w < 16} {incr w} { lappend leakage [list W $w [checkerboard $w 0
 lappend leakage S S S S S S S
 dict set programs leakage [list 11e-9 $leakage]
 dict set programs screen [list 11e-9 {I {W 5 0xffff} {T 5 0x0000} {R 5} {W 5 0x0000} {T 5 0xffff} {R 5}}]
-set pairs {I {W 3 0x0000} {W 5 0xffff} {W 10 0x0000} {W 12 0xffff} {R 3} {R 5} {R 10} {R 12}}
+# The macro powers up asleep, and CE has its own setup time, t_wake, after a sleep. CE rises 9 ns
+# before the first edge, whose read of word 0 is not checked, and stays high, so the checked
+# cycles test the 0.5 ns setup and 0.3 ns hold of the other inputs.
+set pairs {{R 0 -change 11e-9} {W 3 0x0000} {W 5 0xffff} {W 10 0x0000} {W 12 0xffff} {R 3} {R 5} {R 10} {R 12}}
 dict set programs setup [list [expr {$period - 0.5e-9}] $pairs]
 dict set programs hold [list 0.3e-9 $pairs]
 

@@ -30,3 +30,11 @@ supply until 17 ns into the 20 ns ramp, then switched, and the buffered header g
 the run stopped with a time step too small. A 2/2 um NMOS gate on slp_n to VSS and a 2/2 um PMOS
 gate on slp to VDD now tip it, so the macro powers up asleep and wakes at the first CE rise. The
 gates add about 35 fF to each node, a few tens of picoseconds to the wake.
+
+## Inrush at wake
+
+With a buf_4 on the header gate, the 70 um header opened in about 0.1 ns and charged VDDP, its
+4 pF of decoupling and the periphery's nodes at once. In the setup bench at ss_cold, whose first
+cycle wakes the macro, the run stopped with a time step too small 1.8 ns after CE rose, once with
+CE rising 0.5 ns and once 9 ns before the edge. A buf_1 drives the gate now, so the header opens
+over about a nanosecond; the same run then ran through with 64 of 64 bits at ss_cold.
