@@ -1,9 +1,11 @@
 # Energy per access
 
-The energy row is met after the standby change: 3.79 pJ at tt (write 3.06 pJ, read 4.52 pJ)
-against the specification's 4 pJ, from the energy bench through `signoff sim` on the schematic
+The energy row is met after the standby change: 3.87 pJ at tt (write 3.18 pJ, read 4.56 pJ)
+against the specification's 4 pJ, in the whole CI run of commit 8901e49, on the schematic
 periphery with the extracted array (section Attempt 4). The plan's budget was 3.6 pJ, so the
-result is 5% under the limit rather than 10%. The sections below keep the first cut's history.
+result is 3% under the limit rather than 10%. The split below was taken with gear integration
+(3.79 pJ); the macro decks now use trapezoidal integration (doc/notes/convergence.md), which
+reads 0.6% higher than gear at a tight tolerance. The sections below keep the first cut's history.
 
 ## First cut
 
@@ -83,8 +85,8 @@ two stages ahead of WLEN (a buffer delays WLEN), and PRE_N reaches each precharg
 NAND stages. And the kit NAND2 used at first for the 32 precharge gates cost 0.36 pC an access more
 than the sized ones.
 
-Split at tt, 1.2 V, pC, from a copy of the energy run with one 0 V source for each block's supply
-(the header's current is the sum of the VDDP rows):
+Split at tt, 1.2 V, pC, from a copy of the energy run (gear, reltol 5e-4) with one 0 V source for
+each block's supply (the header's current is the sum of the VDDP rows):
 
 | Block | Write | Read |
 |---|---|---|

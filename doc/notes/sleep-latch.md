@@ -38,3 +38,10 @@ With a buf_4 on the header gate, the 70 um header opened in about 0.1 ns and cha
 cycle wakes the macro, the run stopped with a time step too small 1.8 ns after CE rose, once with
 CE rising 0.5 ns and once 9 ns before the edge. A buf_1 drives the gate now, so the header opens
 over about a nanosecond; the same run then ran through with 64 of 64 bits at ss_cold.
+
+The whole CI run of that commit (6306ebf) then stopped the access deck at ss_cold, -40 C, 2.5 ns
+after its first wake, the same way, while the function, setup, hold and wake decks ran through
+at every corner they run. The run of the previous commit, with the buf_4, had passed the access
+deck at both temperatures (1.587 ns at -40 C) and failed the setup deck. The wake at ss_cold is
+therefore still fragile in the simulator; the access row is listed in signoff/pending with both
+figures until a wake that every deck runs through is found.

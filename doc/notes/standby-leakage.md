@@ -1,9 +1,9 @@
 # Standby leakage
 
-The leakage row is met: 0.72 uA at ff_hot (1.32 V, 85 C) against the specification's 1 uA, from
-the leakage bench through `signoff sim` on the schematic periphery with the extracted array, 20 us
+The leakage row is met: 0.721 uA at ff_hot (1.32 V, 85 C) against the specification's 1 uA, in
+the whole CI run of commit 8901e49, on the schematic periphery with the extracted array, 20 us
 after CE fell with CLK stopped low, averaged over the last microsecond. The clock-stopped-high
-case (bench leakage_high) gives the same 0.72 uA. The first cut drew 3.37 uA.
+case (bench leakage_high) gives 0.722 uA. The first cut drew 3.37 uA.
 
 ## What changed
 
@@ -19,7 +19,8 @@ case (bench leakage_high) gives the same 0.72 uA. The first cut drew 3.37 uA.
 
 ## Where the current goes
 
-Split of the same run at ff_hot, one 0 V source on each block's supply, averaged over 19 to 20 us.
+Split of a copy of the leakage run at ff_hot (`signoff sim`, gear integration, total 0.721 uA), one
+0 V source on each block's supply, averaged over 19 to 20 us.
 The header row is the sum of the VDDP currents, which all flow through the header.
 
 | Part | Measured (nA) | Plan's budget (nA) |
