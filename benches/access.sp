@@ -20,7 +20,9 @@ kunqcell access: CLK to the last Q bit, reads of both values after writes
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 0.5n 182n
+* A 2 ns max step, as in the function deck: with 0.5 ns the run stopped with a time step too small
+* in its first wake at ss_cold, -40 C (doc/notes/sleep-latch.md). The edges set their own steps.
+tran 0.5n 182n 0 2n
 
 * Q TABLE FOR THE POST SCRIPT
 * The reads at 130, 150 and 170 ns toggle every bit; the first read only sets Q.

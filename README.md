@@ -101,18 +101,19 @@ that rises less than t_wake before an edge starts no access at that edge.
 ## Results
 
 The figures below come from one whole run of `.ci/run` on a clean clone of commit 6306ebf on
-2026-12-25 (8 cores), and, where marked, from the run of commit 8901e49 before it. The periphery is
-the schematic with its estimated wire loads; the array (and, for qcrit, the cell) is the netlist
-extracted from the drawn layout, as signoff simulates every block listed with its layout. The last
-line of the kunqcell run was `SIGNOFF FAIL`, on access_time alone: at ss_cold and -40 C ngspice
-stopped in the deck's first wake, so that row is listed in `signoff/pending` with its figures. The
-rows of the model, the sequencer and the flow are not built and are listed there too.
+2026-12-25 (8 cores), and, where marked, from a `signoff sim` run of the commit after it. The
+periphery is the schematic with its estimated wire loads; the array (and, for qcrit, the cell) is
+the netlist extracted from the drawn layout, as signoff simulates every block listed with its
+layout. The last line of the kunqcell run was `SIGNOFF FAIL`, on access_time alone: at ss_cold and
+-40 C ngspice stopped in the deck's first wake. The access deck then took the function deck's
+2 ns max step and ran through at both temperatures (`doc/notes/sleep-latch.md`). The rows of the
+model, the sequencer and the flow are not built and are listed in `signoff/pending`.
 
 | Row | Limit | Result | Where the worst was | Source |
 |---|---|---|---|---|
 | function_tt | 512 bits | 512, one wordline pulse a read | tt | schematic periphery, extracted array |
 | function | 512 bits | 512 at every corner, one wordline pulse a read | all five corners | schematic periphery, extracted array |
-| access_time | at most 5 ns | 1.603 ns at 85 C; not measured at -40 C (1.587 ns in the run of 8901e49), pending | ss_cold | schematic periphery, extracted array |
+| access_time | at most 5 ns | 1.603 ns (1.586 ns at -40 C, `signoff sim` of the next commit) | ss_cold, 85 C | schematic periphery, extracted array |
 | read_mismatch | 4 bits | 4 in every one of 30 seeds; split at SAE at least 146 mV | all five corners | column slice, extracted cells |
 | read_snm | at least 50 mV | 174.1 mV, mean minus 3 sigma of 200 | ff_hot, 1.08 V | schematic cell |
 | qcrit_n | at least 5 fC | 10.5 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 10 | extracted cell |
@@ -137,7 +138,7 @@ rows of the model, the sequencer and the flow are not built and are listed there
 | array: rbl_fall | at most 1000 ps | 130 ps (ss_cold) | | extracted array, `signoff/array.toml` |
 
 Q is held by a static latch: the largest excursion of Q outside the rails between reads is
-36 mV at ss_cold and 85 C (37 mV at -40 C in the run of 8901e49), from the access bench. The planted faults are caught: the array's cut RWL strap by lvs,
+36 mV at ss_cold and 85 C and 40 mV at -40 C, from the access bench. The planted faults are caught: the array's cut RWL strap by lvs,
 the wordline clamps wired to iso_n by the energy row.
 
 ## Run time
@@ -157,7 +158,7 @@ with up to 8 runs at once on 8 cores, so they are close to the CPU time.
 | snm | 2000 | 13.1 | 0.4 s |
 | leakage, leakage_high | 1 each | 8.1, 8.2 | |
 | setup, hold | 2 each | 6.7, 6.2 | 3.2 min |
-| access | 2 | 3.8 | one run stopped early |
+| access | 2 | 3.8 | one run stopped early in this run |
 | screen, energy | 1 each | 2.2, 1.9 | |
 | faults (energy on the patched copy, the array's lvs) | | about 2 | |
 

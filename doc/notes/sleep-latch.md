@@ -41,7 +41,8 @@ over about a nanosecond; the same run then ran through with 64 of 64 bits at ss_
 
 The whole CI run of that commit (6306ebf) then stopped the access deck at ss_cold, -40 C, 2.5 ns
 after its first wake, the same way, while the function, setup, hold and wake decks ran through
-at every corner they run. The run of the previous commit, with the buf_4, had passed the access
-deck at both temperatures (1.587 ns at -40 C) and failed the setup deck. The wake at ss_cold is
-therefore still fragile in the simulator; the access row is listed in signoff/pending with both
-figures until a wake that every deck runs through is found.
+at every corner they run. The function deck already used a 2 ns max step; the access deck used
+0.5 ns. With 2 ns the same access run went through (`signoff sim` of the next commit: 1.586 ns at
+-40 C and 1.603 ns at 85 C, 64 of 64 bits at both, the same access times as before to 0.5 ps), so
+the access deck now takes 2 ns too. The wake at ss_cold stays sensitive to the solver's step
+sequence; a deck that stops in it is void, never a figure.
