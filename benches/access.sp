@@ -19,7 +19,7 @@ kunqcell access: CLK to the last Q bit, reads of both values after writes
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(vdd) v(xdut.vddp) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * A 2 ns max step, as in the function deck: with 0.5 ns the run stopped with a time step too small
 * in its first wake at ss_cold, -40 C (doc/notes/sleep-latch.md). The edges set their own steps.
 tran 0.5n 182n 0 2n
@@ -77,5 +77,11 @@ end
 compose peaks values 0 above0 above1 above2 above3 above4 above5 above6 above7 above8 above9 above10 above11 above12 above13 above14 above15 below0 below1 below2 below3 below4 below5 below6 below7 below8 below9 below10 below11 below12 below13 below14 below15
 let q_excursion_mv = vecmax(peaks) * 1e3
 echo "q_excursion_mv = $&q_excursion_mv"
+
+* VDDP DROOP
+* From just before the first access edge, once the wake has brought VDDP up, to the end.
+meas tran vddp_low min v(xdut.vddp) from=68n to=182n
+let vddp_droop_mv = (supply - vddp_low) * 1e3
+echo "vddp_droop_mv = $&vddp_droop_mv"
 .endc
 .end

@@ -17,9 +17,10 @@ kunqcell leakage with CLK stopped high after an edge that sampled CE low
 .include harness.spice
 .include powerup.spice
 
-* With the harness's reltol of 5e-4 these decks stopped with a time step too small in the supply
-* ramp at ff_hot; 1e-4 runs through.
-.options reltol=1e-4
+* With the harness's reltol alone these decks stopped with a time step too small in the supply
+* ramp at ff_hot. A voltage tolerance of 10 uV lets them through, in 40% fewer time points than
+* reltol 1e-4 with the same standby current to six digits.
+.options reltol=5e-4 vntol=1e-5
 
 .control
 set num_threads=1

@@ -42,12 +42,16 @@ let ready = 0.95 * supply
 * Each wake is timed from CE at the macro pin crossing half the supply.
 meas tran ce_rise1 when v(ce)=$&half rise=1 td=5.2u
 meas tran ce_rise2 when v(ce)=$&half rise=1 td=10.4u
-meas tran vddp_up1 when v(xdut.vddp)=$&ready rise=1 td=5.2u
-meas tran vddp_up2 when v(xdut.vddp)=$&ready rise=1 td=10.4u
 meas tran iso_fall1 when v(xdut.iso)=$&half fall=1 td=5.2u
 meas tran iso_fall2 when v(xdut.iso)=$&half fall=1 td=10.4u
-let wake1 = vddp_up1 - ce_rise1
-let wake2 = vddp_up2 - ce_rise2
+
+* The wake ends at the last point below the ready level before the first access edge, 19 ns
+* after the first CE and 8 ns after the second. A VDDP that never fell below it in the sleep gives
+* 0, as at ss_cold, where the periphery leaks too little to pull VDDP down in 5 us.
+let early1 = (time ge ce_rise1) * (time le ce_rise1 + 18.5e-9)
+let early2 = (time ge ce_rise2) * (time le ce_rise2 + 7.5e-9)
+let wake1 = vecmax(abs(early1 * (v(xdut.vddp) lt ready) * (time - ce_rise1)))
+let wake2 = vecmax(abs(early2 * (v(xdut.vddp) lt ready) * (time - ce_rise2)))
 let iso1 = iso_fall1 - ce_rise1
 let iso2 = iso_fall2 - ce_rise2
 let wake = ((wake1 gt wake2) * wake1 + (wake1 le wake2) * wake2) * 1e9

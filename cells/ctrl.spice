@@ -18,31 +18,32 @@ xlatg   LAT_G   CLK PATH_OFF VDD VSS sg13g2_nor2b_2
 * INPUT LATCHES
 * Open while CLK is low and the wordlines are off, so every latch is rewritten in every low
 * phase and needs no reset. The CE latch is in the sleep block, on the always-on supply.
-xlwe    we_r    WE      LAT_G VDD VSS sg13g2_dlhq_1
-xltm    tm_r    TM_WW   LAT_G VDD VSS sg13g2_dlhq_1
-xla0    AR0     A0      LAT_G VDD VSS sg13g2_dlhq_1
-xla1    AR1     A1      LAT_G VDD VSS sg13g2_dlhq_1
-xla2    AR2     A2      LAT_G VDD VSS sg13g2_dlhq_1
-xla3    AR3     A3      LAT_G VDD VSS sg13g2_dlhq_1
-xld0    DR0     D0      LAT_G VDD VSS sg13g2_dlhq_1
-xld1    DR1     D1      LAT_G VDD VSS sg13g2_dlhq_1
-xld2    DR2     D2      LAT_G VDD VSS sg13g2_dlhq_1
-xld3    DR3     D3      LAT_G VDD VSS sg13g2_dlhq_1
-xld4    DR4     D4      LAT_G VDD VSS sg13g2_dlhq_1
-xld5    DR5     D5      LAT_G VDD VSS sg13g2_dlhq_1
-xld6    DR6     D6      LAT_G VDD VSS sg13g2_dlhq_1
-xld7    DR7     D7      LAT_G VDD VSS sg13g2_dlhq_1
-xld8    DR8     D8      LAT_G VDD VSS sg13g2_dlhq_1
-xld9    DR9     D9      LAT_G VDD VSS sg13g2_dlhq_1
-xld10   DR10    D10     LAT_G VDD VSS sg13g2_dlhq_1
-xld11   DR11    D11     LAT_G VDD VSS sg13g2_dlhq_1
-xld12   DR12    D12     LAT_G VDD VSS sg13g2_dlhq_1
-xld13   DR13    D13     LAT_G VDD VSS sg13g2_dlhq_1
-xld14   DR14    D14     LAT_G VDD VSS sg13g2_dlhq_1
-xld15   DR15    D15     LAT_G VDD VSS sg13g2_dlhq_1
+* The 22 latches share one gate pair. The kit latch buffers its gate twice inside, and those 44
+* inverters were the largest charge of ctrl in every cycle (doc/notes/energy-per-access.md).
+xlatgn  lat_gn  LAT_G   VDD VSS sg13g2_inv_2
+xlwe    we_r    WE      LAT_G lat_gn VDD VSS ctrl_latch
+xltm    tm_r    TM_WW   LAT_G lat_gn VDD VSS ctrl_latch
+xla0    AR0     A0      LAT_G lat_gn VDD VSS ctrl_latch
+xla1    AR1     A1      LAT_G lat_gn VDD VSS ctrl_latch
+xla2    AR2     A2      LAT_G lat_gn VDD VSS ctrl_latch
+xla3    AR3     A3      LAT_G lat_gn VDD VSS ctrl_latch
+xld0    DR0     D0      LAT_G lat_gn VDD VSS ctrl_latch
+xld1    DR1     D1      LAT_G lat_gn VDD VSS ctrl_latch
+xld2    DR2     D2      LAT_G lat_gn VDD VSS ctrl_latch
+xld3    DR3     D3      LAT_G lat_gn VDD VSS ctrl_latch
+xld4    DR4     D4      LAT_G lat_gn VDD VSS ctrl_latch
+xld5    DR5     D5      LAT_G lat_gn VDD VSS ctrl_latch
+xld6    DR6     D6      LAT_G lat_gn VDD VSS ctrl_latch
+xld7    DR7     D7      LAT_G lat_gn VDD VSS ctrl_latch
+xld8    DR8     D8      LAT_G lat_gn VDD VSS ctrl_latch
+xld9    DR9     D9      LAT_G lat_gn VDD VSS ctrl_latch
+xld10   DR10    D10     LAT_G lat_gn VDD VSS ctrl_latch
+xld11   DR11    D11     LAT_G lat_gn VDD VSS ctrl_latch
+xld12   DR12    D12     LAT_G lat_gn VDD VSS ctrl_latch
+xld13   DR13    D13     LAT_G lat_gn VDD VSS ctrl_latch
+xld14   DR14    D14     LAT_G lat_gn VDD VSS ctrl_latch
+xld15   DR15    D15     LAT_G lat_gn VDD VSS ctrl_latch
 
-* READ-DONE LATCH
-* done = CLK & (SAE | done), so a low clock always clears it, even while SAE is still high.
 xdonen  done_n  SAE done clk_b VDD VSS sg13g2_o21ai_1
 xdone   done    done_n  VDD VSS sg13g2_inv_1
 
@@ -87,3 +88,23 @@ xwlate  wen_late wen_i  VDD VSS sg13g2_dlygate4sd3_1
 xsiso   siso_i  wen_i wen_late VDD VSS sg13g2_or2_1
 xsisob  SISO    siso_i  VDD VSS sg13g2_buf_4
 .ends ctrl
+
+* INPUT LATCH
+* Clocked inverter in, inverter out, and a clocked feedback inverter from Q back to the storage
+* node. Transparent while G is high.
+.subckt ctrl_latch Q D G G_N VDD VSS
+xpin    in_p    D       VDD     VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpinen  store   G_N     in_p    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xninen  store   G       in_n    VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+xnin    in_n    D       VSS     VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+
+* Output drive as the kit latch's, for the write drivers and the predecoders
+xpq     Q       store   VDD     VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u
+xnq     Q       store   VSS     VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u
+
+* Keeper, narrow so the input inverter overrides it at once
+xpfb    fb_p    Q       VDD     VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpfben  store   G       fb_p    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnfben  store   G_N     fb_n    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnfb    fb_n    Q       VSS     VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends ctrl_latch

@@ -33,7 +33,8 @@ xhdrn   hdr_n   hdr     VDD VSS sg13g2_inv_1
 
 * HEADER
 * Carries only the periphery's logic current; the bitline restore draws on VDD through the
-* precharge devices. 0.26 um for a sixth of the off current at 0.13 um.
+* precharge devices. 0.26 um for a sixth of the off current at 0.13 um. 80 um for the droop at
+* ss_cold and 85 C, 43 nA off at ff_hot.
 xhead0  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
 xhead1  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
 xhead2  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
@@ -41,10 +42,11 @@ xhead3  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u 
 xhead4  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
 xhead5  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
 xhead6  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
+xhead7  VDDP hdr VDD VDD sg13_lv_pmos w=10u l=0.26u ng=4 ad=1.7p as=1.7p pd=14u ps=14u
 
 * VDDP DECOUPLING
 * NMOS gate capacitance, about 4 pF, carries the SAE and wordline edges so the header can stay
-* small. It does not reach the plan's 60 mV of droop (doc/notes/standby-leakage.md).
+* small. The header's width, not this, holds the droop in an access (doc/notes/standby-leakage.md).
 xdec0   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
 xdec1   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
 xdec2   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u

@@ -60,8 +60,8 @@ outputs.
 | writedrv | cells/writedrv.spice | per-bitline precharge gates with their isolation to VDD, NMOS write pull-downs, the switched weak leg |
 | senseamp | cells/senseamp.spice | latch-type amplifier with PMOS isolation on VDDP, a static Q latch and Q inverter on VDD |
 | timer | cells/timer.spice | RWL driver matched to a wordline path, RBL detector, SAE driver, wordline kill, Q-capture enables |
-| ctrl | cells/ctrl.spice | kit latches for A, D, WE and TM_WW, access phase logic, read-done latch, enable buffers |
-| sleep | cells/sleep.spice | always-on CE latch, set-reset sleep state, 70 um header with 4 pF of decoupling, VDDP-ready detector, isolation gates |
+| ctrl | cells/ctrl.spice | 22 input latches for A, D, WE and TM_WW on one shared gate pair, access phase logic, read-done latch, enable buffers |
+| sleep | cells/sleep.spice | always-on CE latch, set-reset sleep state, 80 um header with 4 pF of decoupling, VDDP-ready detector, isolation gates |
 | kunqcell | cells/kunqcell.spice | the top level (generated) |
 
 The weak leg screens by a current ratio. In a weak write the wordline is fully driven and the

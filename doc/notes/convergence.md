@@ -7,3 +7,22 @@ Two benches stopped in ngspice rather than on a circuit fault.
 - setup and hold: after the input latches were gated by the wordline path (doc/notes/latch-opening.md), the operating point at full supply failed at ss_cold in both decks, with gmin and source stepping failing and every node at NaN; the same decks had run at ss_cold before the change. The latch gate now depends on the access path, which depends on the latched inputs, and an operating point of the whole macro at full supply is a solve of 256 cells, 23 latches and that loop at once. The access, energy, hold, leakage, screen and setup decks now ramp both supplies from 0 V over 20 ns, as the function deck always did, so the operating point is the trivial one at 0 V. The first cycle starts at 40 ns, after the ramp.
 - function, after the array was drawn: with the extracted array the run stopped with a time step too small during the supply ramp, at 8.3 ns at ff_hot and 18.5 ns at ss_cold, because the 256 identical, slightly asymmetric extracted cells resolved at the same instant (doc/notes/power-up-state.md). With the power-up pulls moved to 4 to 12 ns those two ran through, but sf_cold then stopped at 16.5 ns, after the cells were set. Gear at reltol 5e-4 with abstol 1e-11 or maxord 2 stopped at the same time; gear at reltol 1e-4 and trapezoidal integration at 5e-4 both ran through. On the energy deck (162 ns, tt) gear at 1e-4 took 416 CPU seconds and 3,075 time points, gear at 5e-4 294 s and 1,660 points, and trap at 5e-4 180 s and 1,117 points. The macro decks now use trap at 5e-4 with the KLU solver, which on the same deck with a 2 ns max step cut gear's 269 s to 207 s and left the energy figure unchanged to five digits. The energy figure moves from 3.807 pJ (gear, 1e-4) to 3.829 pJ (trap, 5e-4), 0.6%.
 - column_read, after the deck was shortened: in the whole signoff run of commit 55e27be at tt, mismatch seed 24 stopped with a time step too small at 65 ns, on the rising clock edge of the first read of 0, with gear at reltol 1e-4 (with or without KLU). The measures that followed kept the values of the earlier reads, so the run printed 2 correct bits and a split of -160 mV instead of failing. Trap at the same reltol ran the seed through (4 bits, 159 mV). The deck now uses trap, and ends with an error when the transient stops before its end, so such a run is void rather than a wrong figure.
+- Tolerances, deck by deck, for CPU time. Every trial below reran folders of the whole CI run of
+  commit 6306ebf with one option changed and compared every printed figure.
+  - leakage and leakage_high now run at the harness's reltol of 5e-4 with a voltage tolerance of
+    10 uV. At ff_hot the leakage deck took 2,432 time points instead of 3,957, with the same
+    standby current to six digits (0.712742 uA); the settled slope read 0.00151 instead of
+    0.00133 mV/us, both far under what a 10 uV tolerance resolves over 1 us and under the row's
+    1 mV/us.
+  - column_read, weak_write and qcrit stay at 1e-4. At 5e-4 the split at SAE moved by up to
+    15 mV (20 seeds at ss_cold and ff_hot), the healthy cell's lowest node in weak_write by up to
+    4 mV, and 2 of 40 qcrit figures by 0.1 fC. A 20 ps max step in qcrit left every figure as it
+    was and saved no CPU time, because the strike sets the steps.
+  - function at reltol 1e-3 with a 10 uV voltage tolerance ran a 300 ns copy at tt with 19% fewer
+    time points, but the whole deck at ss_cold and sf_cold stopped with a time step too small at
+    63.0 and 62.7 ns, in the first wake, at the harness's clock buffer. 7e-4, and trtol 14 at
+    5e-4, stopped at the same point. setup and hold at 1e-3 ran at ss_cold with the 70 um header
+    and stopped in their first wake (42.9 ns) with the 80 um header. These decks stay at 5e-4.
+  - Raising the iteration limit per time point (itl4 20 or 40) left the 300 ns function copy at
+    exactly the same 7,556 iterations and 275 rejected points, so the rejections are set by the
+    truncation error, not by failed Newton steps.

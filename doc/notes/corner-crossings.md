@@ -173,15 +173,15 @@ Every block works at every crossing, and all but sleep meet their budgets there.
 those of the Blocks table in the kunqcell architecture, and the limits those of the specification.
 Two figures stand out.
 
-- sleep misses its droop budget. VDDP droops 118.3 mV in an access at its own corner and 92.8 to
-  120.3 mV at the crossings (worst at ss_bcs), against at most 60 mV at ss_cold. The committed
-  cells/sleep.spice gives 117.9 mV at ss_cold as well, so the miss is not the new header buffer. The
-  bench draws 2 mA for 1 ns from VDDP. The 4 pF of NMOS gate decoupling and the 2 pF periphery
-  stand-in would lose about 0.33 V to that charge on their own, and the header makes up the rest
-  down to about 120 mV. If the droop falls with the capacitance on VDDP, 60 mV needs about twice the
-  present 6 pF. We would add decoupling of that order, or widen the header, and rerun the sleep,
-  wake and leakage benches, because more gate area on VDDP also leaks. Until then the miss wants a
-  pending row with its figure.
+- sleep misses its droop budget in its own bench. VDDP droops 118.3 mV in an access at its own
+  corner and 92.8 to 120.3 mV at the crossings (worst at ss_bcs), against at most 60 mV at
+  ss_cold. The bench draws 2 mA for 1 ns from VDDP, a stand-in heavier than the periphery's own
+  demand. The macro's access bench, which now prints the droop in its writes and reads, read
+  55.1 mV at -40 C and 62.8 mV at 85 C with the same header. The header then went from 70 to
+  80 um, which gives 51.2 and 58.3 mV there, held by the project row vddp_droop, and 104.9 mV in
+  the sleep block bench at ss_cold (doc/notes/standby-leakage.md). The crossings were not rerun
+  after that change, nor after the input latches of ctrl changed (doc/notes/energy-per-access.md,
+  Attempt 5).
 - ctrl reports wen_clk_low_mv of 1155 mV at ss_cold_lo and 1161 mV at ss_bcs, against about 1 mV
   elsewhere. This is the testbench, not the block. At ss, -40 C and 1.08 V, WEN falls 0.46 ns after
   CLK (40.17 ns and 40.63 ns at half supply, from a rerun of the ss_cold_lo copy), and it

@@ -103,3 +103,17 @@ each block's supply (the header's current is the sum of the VDDP rows):
 The row is met, but ctrl is now the largest share in both cycles: 22 kit latches whose gate is
 toggled in every cycle, and in a write the 16 data latches and their loads. A latch bank with a
 shared clock pair would be the next step if the figure must fall further.
+
+## Attempt 5: one gate pair for the input latches
+
+The 22 kit latches (sg13g2_dlhq_1) each buffer their gate twice inside, so every cycle toggled 44
+inverters and the gate of every latch's input and feedback stage. ctrl now holds its own latch
+(ctrl_latch in cells/ctrl.spice): a clocked inverter in, the kit latch's output inverter, and a
+narrow clocked keeper from Q, with one inverter for the gate pair of all 22. That is 10 devices a
+latch instead of 18, and LAT_G carries about half the gate width it did, so the latches also close
+faster (34 ps sooner after CLK at tt in the ctrl block bench).
+
+The energy bench at tt through `signoff sim`, extracted array, gave 3.42 pJ (write 2.73 pJ, read
+4.10 pJ) against 3.83 pJ (write 3.09 pJ, read 4.56 pJ) before, now under the plan's 3.6 pJ. The
+setup and hold benches still read 64 of 64 bits at ss_cold and ff_hot, and the screen bench 32 of
+32 at tt.

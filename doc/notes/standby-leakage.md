@@ -12,7 +12,8 @@ case (bench leakage_high) gives 0.722 uA. The first cut drew 3.37 uA.
   margin and writes at sf_cold allow. An operating point of one cell at ff_hot, bitlines at VDD,
   gave 1.66 nA from VDD (1.88 nA with 0.6 um pull-downs, 1.45 nA with 0.4 um).
 - The periphery (ctrl, rowdec, timer, write drivers, sense amplifiers) runs from VDDP behind a
-  70 um, 0.26 um PMOS header in cells/sleep.spice, which opens while CE is low. The cells, the
+  0.26 um PMOS header in cells/sleep.spice (70 um at first, 80 um since the droop fix below),
+  which is off while the macro sleeps. The cells, the
   precharge and equaliser devices, the CE latch, the sleep state and the Q latches stay on VDD.
 - Every signal from VDDP into VDD passes an isolation gate held idle while asleep, the wordlines
   and RWL are clamped, and the precharge devices are off, so the bitlines float down.
@@ -46,12 +47,28 @@ the project row leakage_settled.
 
 ## VDDP droop
 
-The plan asked for at most 60 mV of VDDP droop in an access at ss_cold. The header is held to
-its off-current budget (38 nA for 70 um at 0.26 um), and with 4 pF of gate capacitance on VDDP the
-sleep block bench gives 118 mV for a 2 mA, 1 ns load at ss_cold (120 mV at the worst crossing).
-Halving the droop would need about 140 um of header, whose off current alone would take most of
-the always-on line. The droop slows the periphery but no row moves past its limit: access time,
-setup, hold and function are measured with it. The miss is listed in signoff/pending.
+The plan asked for at most 60 mV of VDDP droop in an access at ss_cold. The access bench now
+prints the lowest VDDP from the first access edge after its wake to the end of its writes and
+reads, and the project row vddp_droop holds it to 60 mV at -40 and 85 C. With the first header
+(70 um) and the shared latch gate of doc/notes/energy-per-access.md it read 55.1 mV at -40 C and
+62.8 mV at 85 C, where the header conducts least. Two fixes were tried at 85 C, each through
+`signoff sim ... access --corner ss_cold` on the extracted array:
+
+| Change | Droop at -40 C | Droop at 85 C | Off current of the header at ff_hot |
+|---|---|---|---|
+| 70 um header, 4 pF | 55.1 mV | 62.8 mV | 38 nA |
+| 70 um header, 5 pF (ten decoupling devices) | not kept | stopped with a time step too small in the wake at 63.7 ns | 38 nA |
+| 80 um header, 4 pF | 51.2 mV | 58.3 mV | 43 nA |
+
+The header is now 80 um, still under its 50 nA budget, and the standby row moves by about 5 nA
+(sleep block bench: 115.8 to 121.2 nA from VDD at ff_hot). The sleep block bench draws a 2 mA,
+1 ns stand-in load from VDDP, heavier than the periphery's own demand, and reads 104.9 mV with
+the 80 um header (117.0 mV before). The macro's figure is the one held to the budget.
+
+With the 80 um header VDDP no longer fell below 95% of VDD in the wake bench's 5 us sleep at
+ss_cold, so the bench's crossing measure found nothing and the run gave no wake time. The wake
+time is now the last point below that level before the first access edge, and 0 where there is
+none.
 
 ## First cut: where the current went
 
