@@ -58,9 +58,23 @@ foreach kind 0 1
   foreach state 0 1
 
     * BRACKET
-    * Charges are counted in steps of 0.1 fC. Upper bounds of 20, 40 and 80 fC are tried.
-    let low = 0
-    let high = 200
+    * Charges are counted in steps of 0.1 fC. For the first stored value upper bounds of 20, 40 and
+    * 80 fC are tried above 0. The second starts 2 fC either side of the first one's result and
+    * tries both ends before it bisects, which saves about one run in nine.
+    if $state = 0
+      let low = 0
+      let high = 200
+      let low_checked = 1
+    else
+      let first = floor(results[slot - 1] * 10 + 0.5)
+      let low = first - 20
+      let high = first + 20
+      let low_checked = 0
+      if low < 1
+        let low = 0
+        let low_checked = 1
+      end
+    end
     let bracketed = 0
     let runs = 0
     let probe = 0
@@ -68,7 +82,11 @@ foreach kind 0 1
     while runs < 16
       if bracketed = 0
         let probe = high
-      else
+      end
+      if bracketed = 1
+        let probe = low
+      end
+      if bracketed = 2
         if high - low <= 1
           break
         end
@@ -124,9 +142,14 @@ foreach kind 0 1
 
       if bracketed = 0
         if upset = 1
-          let bracketed = 1
+          if low_checked = 1
+            let bracketed = 2
+          else
+            let bracketed = 1
+          end
         else
           let low = high
+          let low_checked = 1
           let high = 2 * high
           if high > 800
             echo "Error: no upset up to 80 fC for strike kind $kind with $state stored"
@@ -134,10 +157,19 @@ foreach kind 0 1
           end
         end
       else
-        if upset = 1
-          let high = probe
+        if bracketed = 1
+          * an upset at the lower end sends the bisection back to 0
+          if upset = 1
+            let high = low
+            let low = 0
+          end
+          let bracketed = 2
         else
-          let low = probe
+          if upset = 1
+            let high = probe
+          else
+            let low = probe
+          end
         end
       end
       let runs = runs + 1

@@ -100,74 +100,75 @@ that rises less than t_wake before an edge starts no access at that edge.
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 6306ebf on
-2026-12-25 (8 cores), and, where marked, from a `signoff sim` run of the commit after it. The
-periphery is the schematic with its estimated wire loads; the array (and, for qcrit, the cell) is
-the netlist extracted from the drawn layout, as signoff simulates every block listed with its
-layout. The last line of the kunqcell run was `SIGNOFF FAIL`, on access_time alone: at ss_cold and
--40 C ngspice stopped in the deck's first wake. The access deck then took the function deck's
-2 ns max step and ran through at both temperatures (`doc/notes/sleep-latch.md`). The rows of the
-model, the sequencer and the flow are not built and are listed in `signoff/pending`.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 9f1e17f on
+2026-12-25 (8 cores). The periphery is the schematic with its estimated wire loads; the array
+(and, for qcrit, the cell) is the netlist extracted from the drawn layout, as signoff simulates
+every block listed with its layout. The last lines were `SIGNOFF PASS` for the bitcell and the
+array, and `SIGNOFF OPEN` for kunqcell, whose open rows are those of the model, the sequencer and
+the flow, not built yet and listed in `signoff/pending`.
 
 | Row | Limit | Result | Where the worst was | Source |
 |---|---|---|---|---|
 | function_tt | 512 bits | 512, one wordline pulse a read | tt | schematic periphery, extracted array |
 | function | 512 bits | 512 at every corner, one wordline pulse a read | all five corners | schematic periphery, extracted array |
-| access_time | at most 5 ns | 1.603 ns (1.586 ns at -40 C, `signoff sim` of the next commit) | ss_cold, 85 C | schematic periphery, extracted array |
+| access_time | at most 5 ns | 1.582 ns (1.567 ns at -40 C) | ss_cold, 85 C | schematic periphery, extracted array |
 | read_mismatch | 4 bits | 4 in every one of 30 seeds; split at SAE at least 146 mV | all five corners | column slice, extracted cells |
 | read_snm | at least 50 mV | 174.1 mV, mean minus 3 sigma of 200 | ff_hot, 1.08 V | schematic cell |
+| read_snm_1v0 (stretch) | at least 50 mV | 165.3 mV | fs_hot, 1.0 V | schematic cell |
 | qcrit_n | at least 5 fC | 10.5 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 10 | extracted cell |
 | qcrit_p | at least 5 fC | 17.2 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 61 | extracted cell |
 | qcrit_n_8fc, qcrit_p_8fc (stretch) | at least 8 fC | 10.5 fC, 17.2 fC | fs_hot | extracted cell |
 | weak_write_keep | 1 | 1 in every one of 100 seeds; healthy node at least 959 mV | all five corners | schematic defect cell, column slice |
 | weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic defect cell, column slice |
-| energy | at most 4 pJ | 3.83 pJ (write 3.09, read 4.56) | tt | schematic periphery, extracted array |
-| leakage | at most 1 uA | 0.713 uA after 20 us, VDDP at 9 mV, bitlines at 67 mV | ff_hot | schematic periphery, extracted array |
+| energy | at most 4 pJ | 3.45 pJ (write 2.82, read 4.07) | tt | schematic periphery, extracted array |
+| leakage | at most 1 uA | 0.719 uA after 20 us, VDDP at 12 mV, bitlines at 66 mV | ff_hot | schematic periphery, extracted array |
 | model_access | at most 15 % | not built yet | | |
 | sequencer_bench, sequencer_reset | 0 | not built yet | | |
 | flow_* | 0 violations, slack at least 0 | not built yet | | |
 | screen_pins (project row) | 32 bits | 32 | tt | schematic periphery and defect cells |
 | input_setup (project row) | 64 bits at 0.5 ns setup | 64 | ss_cold and ff_hot | schematic periphery, extracted array |
 | input_hold (project row) | 64 bits at 0.3 ns hold | 64 | ss_cold and ff_hot | schematic periphery, extracted array |
-| leakage_clk_high (project row) | at most 1 uA | 0.713 uA | ff_hot | schematic periphery, extracted array |
-| leakage_settled (project row) | at most 1 mV/us | 0.0013 mV/us | ff_hot | schematic periphery, extracted array |
-| standby_wake (project row) | 144 bits | 144; ISO falls 1.7 ns after CE at ss_cold, VDDP within 5% of VDD after 2.3 ns at ff_hot and 20.5 ns at ss_cold, where it starts from a partly charged level; 9.4 pC a wake at ff_hot | ss_cold and ff_hot | schematic periphery, extracted array |
+| leakage_clk_high (project row) | at most 1 uA | 0.719 uA | ff_hot | schematic periphery, extracted array |
+| leakage_settled (project row) | at most 1 mV/us | 0.0014 mV/us | ff_hot | schematic periphery, extracted array |
+| standby_wake (project row) | 144 bits | 144; ISO falls 1.8 ns after CE at ss_cold and 1.6 ns at ff_hot; VDDP within 5% of VDD 2.2 ns after CE at ff_hot, 8.9 pC a wake; at ss_cold VDDP stays within 5% through the 5 us sleep | ss_cold and ff_hot | schematic periphery, extracted array |
+| q_after_read (project row) | at most 50 mV | 44.4 mV (38.2 mV at 85 C) | ss_cold, -40 C | schematic periphery, extracted array |
+| vddp_droop (project row) | at most 60 mV | 58.3 mV (51.2 mV at -40 C) | ss_cold, 85 C | schematic periphery, extracted array |
 | array_lub (project row) | at most 20 um | 1.23 um | | drawn array |
 | array_wide_space_metal1 to 3 (project rows) | 0 | 0 (no line on them is wide) | | drawn array |
 | bitcell: read_current, cell_area | at least 20 uA, at most 16 um2 | 44.1 uA (ss_cold), 15.26 um2 | | extracted cell, `signoff/bitcell.toml` |
 | array: rbl_fall | at most 1000 ps | 130 ps (ss_cold) | | extracted array, `signoff/array.toml` |
 
-Q is held by a static latch: the largest excursion of Q outside the rails between reads is
-36 mV at ss_cold and 85 C and 40 mV at -40 C, from the access bench. The planted faults are caught: the array's cut RWL strap by lvs,
-the wordline clamps wired to iso_n by the energy row.
+From a collapsed VDDP the wake is slowest at ss_cold: the sleep block bench (schematic, standalone)
+gives VDDP within 5% of VDD 3.1 ns after CE and ISO released after 3.0 ns, well inside t_wake.
+Q is held by a static latch, so the end of a read moves it by at most 44 mV outside the rails. The
+planted faults are caught: the array's cut RWL strap by lvs, the wordline clamps wired to iso_n by
+the energy row.
 
 ## Run time
 
-The CI run of commit 6306ebf took 35.3 minutes and 233.7 CPU minutes (user time of `.ci/run`),
-against the 200 CPU minutes that it should stay under so that a 2-core machine finishes within
-120 minutes. The minutes below are the wall time of each bench's runs, one ngspice thread each,
-with up to 8 runs at once on 8 cores, so they are close to the CPU time.
+The CI run of commit 9f1e17f took 30.6 minutes and 197.3 CPU minutes (user time of `.ci/run`,
+199.5 with system time), against the 200 CPU minutes that it should stay under so that a 2-core
+machine finishes within 120 minutes. The minutes below are the wall time of each bench's runs, one
+ngspice thread each, with up to 8 runs at once on 8 cores, so they are close to the CPU time.
 
 | Bench | Runs | Minutes | Each run |
 |---|---|---|---|
-| function | 5 | 92.9 | 18.6 min (7,300 to 8,100 time points) |
-| column_read | 150 | 29.5 | 11.8 s |
-| weak_write | 500 | 24.8 | 3.0 s |
-| qcrit | 500 | 21.0 | 2.5 s |
-| wake | 2 | 14.2 | 7.1 min |
-| snm | 2000 | 13.1 | 0.4 s |
-| leakage, leakage_high | 1 each | 8.1, 8.2 | |
-| setup, hold | 2 each | 6.7, 6.2 | 3.2 min |
-| access | 2 | 3.8 | one run stopped early in this run |
-| screen, energy | 1 each | 2.2, 1.9 | |
+| function | 5 | 77.1 | 15.4 min (about 7,600 time points) |
+| column_read | 150 | 25.6 | 10.2 s |
+| weak_write | 500 | 23.5 | 2.8 s |
+| qcrit | 500 | 20.4 | 2.4 s |
+| wake | 2 | 11.9 | 6.0 min |
+| snm | 2000 | 10.6 | 0.3 s |
+| setup, hold | 2 each | 5.5, 5.1 | 2.6 min |
+| leakage, leakage_high | 1 each | 4.2, 4.2 | |
+| access | 2 | 3.4 | |
+| screen, energy | 1 each | 1.8, 1.6 | |
+| array: rbl_discharge | 3 | 1.1 | |
 | faults (energy on the patched copy, the array's lvs) | | about 2 | |
 
-The function bench is the bound: 5 runs of about 19 minutes, because each macro run simulates the
-extracted array (1,656 devices, 44% of the macro's 3,750, with 5,450 capacitors). This change cut
-CPU by trapezoidal integration with KLU in the macro decks (39% and a further 23% on the energy
-deck), a 2 ns max step in the function deck, lumped unselected cells in weak_write (14 to 3 s a
-run) and a shortened column_read (72 to 12 s a run). The aim of 200 CPU minutes is still missed
-and stays listed in `signoff/pending`.
+The function bench is the bound, because each macro run simulates about 3,450 PSP devices, 1,656
+of them in the extracted array, and model evaluation takes 90% of its time. The history of the
+figure and what was tried is in `doc/notes/ci-cpu-time.md`.
 
 ## Tools and set-up
 

@@ -1,0 +1,57 @@
+# CPU time of the whole signoff run
+
+CI should finish `signoff run` on every configuration within 200 CPU minutes, so that a 2-core
+machine stays inside its 120 minutes. We measure the user time of `.ci/run` on a clean clone, 8
+runs at once on 8 cores. The CI run of commit 9f1e17f took 197.3 CPU minutes (199.5 with system
+time), under the aim but with almost no margin.
+
+## Where the time goes
+
+The function bench is the bound. Each of its 5 runs simulates 1,542 ns of the macro with the
+extracted array, about 7,500 time points with about 5 Newton iterations each. A 300 ns copy at tt
+with the simulator's accounting spent 158.6 of 176.1 seconds loading the device models, 21 ms an
+iteration for about 3,600 PSP devices (before the latch change below), against 9.8 s factoring the matrix (12,789 equations,
+KLU). The time is set by the number of devices and of iterations, not by the solver.
+
+The sampled rows come next: column_read (150 runs), weak_write (500), qcrit (500) and snm (2,000)
+take about 80 CPU minutes together. Each run starts ngspice and reads the kit's model libraries
+with mismatch, about 0.25 s for snm and 1.1 s for weak_write before the first time point.
+
+## Attempt 1
+
+Trapezoidal integration with KLU in the macro decks, a 2 ns max step in the function deck, lumped
+unselected cells in weak_write and a shorter column_read (doc/notes/convergence.md). The whole
+run went from about 390 to 233.7 CPU minutes (CI run of commit 6306ebf).
+
+## Attempt 2
+
+Fewer devices where the design gains as well, and a looser tolerance where the figures stay.
+
+- The 22 kit latches of ctrl, 18 devices each with their own gate buffers, became latches of 10
+  devices on one shared gate pair. That is 174 devices fewer in every macro run and 0.41 pJ less
+  energy an access (doc/notes/energy-per-access.md).
+- The leakage and leakage_high decks moved from reltol 1e-4 to 5e-4 with a 10 uV voltage
+  tolerance, 2,432 time points instead of 3,957 with the same standby current to six digits.
+
+The CI run of commit 9f1e17f then took 197.3 CPU minutes, the function bench 77.1 minutes instead
+of 92.9 and the two leakage decks 8.4 instead of 16.3.
+
+## Attempt 3
+
+Looser tolerances in the other decks (doc/notes/convergence.md). None could be kept:
+
+- function at reltol 1e-3 ran 19% fewer time points at tt but stopped in the first wake at
+  ss_cold and sf_cold, and so did 7e-4, trtol 14, and damped trapezoidal integration (xmu 0.49
+  and 0.45). setup and hold at 1e-3 stopped in their first wake once the header was 80 um.
+- column_read, weak_write and qcrit at 5e-4 moved their printed figures (split by up to 15 mV,
+  the healthy node by up to 4 mV, qcrit by 0.1 fC).
+- A 20 ps max step in qcrit and a higher iteration limit in function changed nothing.
+- wake at 5e-4 with a 10 uV tolerance took 37% fewer time points, but its wake time and glitch
+  figures moved (2.28 to 2.29 ns, and the wordline glitch from 15.4 to 10.5 mV).
+
+## After the CI run of 9f1e17f
+
+qcrit's second bisection of each strike kind now starts 2 fC either side of the first stored
+value's result and tries both ends first, instead of bracketing from 0 again. Rerun on 25 seeds at
+each of the five corners, it gave every figure as before with 7% fewer transients (4,080 against
+4,388), about 1.4 CPU minutes of the whole run.
