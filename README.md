@@ -148,8 +148,11 @@ the energy row.
 
 The CI run of commit 9f1e17f took 30.6 minutes and 197.3 CPU minutes (user time of `.ci/run`,
 199.5 with system time), against the 200 CPU minutes that it should stay under so that a 2-core
-machine finishes within 120 minutes. The minutes below are the wall time of each bench's runs, one
-ngspice thread each, with up to 8 runs at once on 8 cores, so they are close to the CPU time.
+machine finishes within 120 minutes. The CI run of commit 9195d53, the same design, took 32.7
+minutes and 207.9 CPU minutes, every bench about 5% slower, so the aim is not met with margin and
+stays listed in `signoff/pending`. The minutes below are those of the run of 9f1e17f, the wall
+time of each bench's runs, one ngspice thread each, with up to 8 runs at once on 8 cores, so they
+are close to the CPU time.
 
 | Bench | Runs | Minutes | Each run |
 |---|---|---|---|

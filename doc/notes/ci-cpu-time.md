@@ -3,7 +3,10 @@
 CI should finish `signoff run` on every configuration within 200 CPU minutes, so that a 2-core
 machine stays inside its 120 minutes. We measure the user time of `.ci/run` on a clean clone, 8
 runs at once on 8 cores. The CI run of commit 9f1e17f took 197.3 CPU minutes (199.5 with system
-time), under the aim but with almost no margin.
+time), and the CI run of commit 9195d53, the same design with 7% fewer qcrit transients, took
+207.9 (210.1). Every bench ran about 5% slower in the second run, so the figure varies by more
+than its margin, and the aim is not met with certainty. The row ci-cpu-time in signoff/pending
+keeps it open with both figures.
 
 ## Where the time goes
 
@@ -41,8 +44,10 @@ of 92.9 and the two leakage decks 8.4 instead of 16.3.
 Looser tolerances in the other decks (doc/notes/convergence.md). None could be kept:
 
 - function at reltol 1e-3 ran 19% fewer time points at tt but stopped in the first wake at
-  ss_cold and sf_cold, and so did 7e-4, trtol 14, and damped trapezoidal integration (xmu 0.49
-  and 0.45). setup and hold at 1e-3 stopped in their first wake once the header was 80 um.
+  ss_cold and sf_cold, and so did 7e-4, trtol 14, damped trapezoidal integration (xmu 0.49 and
+  0.45), wire loads on the input pins, and a header gate driven three times more slowly. Each
+  stop came with VDDP near 0.5 V, where the identical latches and columns on VDDP power up
+  together. setup and hold at 1e-3 stopped in their first wake once the header was 80 um.
 - column_read, weak_write and qcrit at 5e-4 moved their printed figures (split by up to 15 mV,
   the healthy node by up to 4 mV, qcrit by 0.1 fC).
 - A 20 ps max step in qcrit and a higher iteration limit in function changed nothing.
@@ -55,3 +60,10 @@ qcrit's second bisection of each strike kind now starts 2 fC either side of the 
 value's result and tries both ends first, instead of bracketing from 0 again. Rerun on 25 seeds at
 each of the five corners, it gave every figure as before with 7% fewer transients (4,080 against
 4,388), about 1.4 CPU minutes of the whole run.
+
+## What is left
+
+Without a looser tolerance in the function deck the run stays near 200 CPU minutes. The next
+steps would be a defined power-up state for the latches and columns on VDDP, so that the wake no
+longer stops the function, setup and hold decks at reltol 1e-3 (about 17 CPU minutes), and fewer
+devices in the write driver's precharge gates (about 130 devices, 4% of every macro run).
