@@ -45,9 +45,9 @@ Looser tolerances in the other decks (doc/notes/convergence.md). None could be k
 
 - function at reltol 1e-3 ran 19% fewer time points at tt but stopped in the first wake at
   ss_cold and sf_cold, and so did 7e-4, trtol 14, damped trapezoidal integration (xmu 0.49 and
-  0.45), wire loads on the input pins, and a header gate driven three times more slowly. Each
-  stop came with VDDP near 0.5 V, where the identical latches and columns on VDDP power up
-  together. setup and hold at 1e-3 stopped in their first wake once the header was 80 um.
+  0.45), wire loads on the input pins, a header gate driven up to three times more slowly, and
+  input latches held open through the wake. Each stop came with VDDP near 0.5 V, where the logic
+  on VDDP starts to switch. setup and hold at 1e-3 stopped in their first wake once the header was 80 um.
 - column_read, weak_write and qcrit at 5e-4 moved their printed figures (split by up to 15 mV,
   the healthy node by up to 4 mV, qcrit by 0.1 fC).
 - A 20 ps max step in qcrit and a higher iteration limit in function changed nothing.
@@ -64,6 +64,6 @@ each of the five corners, it gave every figure as before with 7% fewer transient
 ## What is left
 
 Without a looser tolerance in the function deck the run stays near 200 CPU minutes. The next
-steps would be a defined power-up state for the latches and columns on VDDP, so that the wake no
-longer stops the function, setup and hold decks at reltol 1e-3 (about 17 CPU minutes), and fewer
+steps would be to find which block on VDDP stops the Newton iterations near 0.5 V in the wake, so
+that the function, setup and hold decks can run at reltol 1e-3 (about 17 CPU minutes), and fewer
 devices in the write driver's precharge gates (about 130 devices, 4% of every macro run).

@@ -25,10 +25,11 @@ Two benches stopped in ngspice rather than on a circuit fault.
     0.45), and 10 fF of wire load on every input pin. A dump of the ss_cold run just before it
     stopped showed CE ringing by about 40 mV from one time point to the next after its edge, the
     ringing of trapezoidal integration on a pin with little capacitance, but the stop itself
-    follows VDDP: with the header's gate driven three times more slowly the run stopped later,
-    each time with VDDP between 0.49 and 0.55 V, where the 22 identical latches and the 16
-    identical columns on VDDP come out of reset together. Gear at 1e-3 ran through, in as many
-    time points as trap at 5e-4. setup and hold at 1e-3 ran at ss_cold with the 70 um header and stopped in
+    follows VDDP: with the header's gate driven up to three times more slowly the run stopped
+    later, each time with VDDP between 0.49 and 0.55 V, where the logic on VDDP starts to switch.
+    A copy whose input latches were held open by ISO through the wake stopped the same way, so the
+    latches alone are not the cause. Gear at 1e-3 ran through, in as many time points as trap at
+    5e-4. setup and hold at 1e-3 ran at ss_cold with the 70 um header and stopped in
     their first wake (42.9 ns) with the 80 um header. These decks stay at 5e-4.
   - Raising the iteration limit per time point (itl4 20 or 40) left the 300 ns function copy at
     exactly the same 7,556 iterations and 275 rejected points, so the rejections are set by the
