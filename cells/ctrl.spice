@@ -44,6 +44,8 @@ xld13   DR13    D13     LAT_G lat_gn VDD VSS ctrl_latch
 xld14   DR14    D14     LAT_G lat_gn VDD VSS ctrl_latch
 xld15   DR15    D15     LAT_G lat_gn VDD VSS ctrl_latch
 
+* READ-DONE LATCH
+* done = CLK & (SAE | done), so a low clock always clears it, even while SAE is still high.
 xdonen  done_n  SAE done clk_b VDD VSS sg13g2_o21ai_1
 xdone   done    done_n  VDD VSS sg13g2_inv_1
 
