@@ -70,34 +70,6 @@ replica pull-up of the cell's width and twice its length. The other bitline keep
 A healthy cell holds its node, and a cell whose pull-up is four times too long flips
 (`doc/notes/weak-write-boundary.md` gives the boundary over the corners).
 
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| CLK | input | 50 MHz clock; an access starts at its rising edge |
-| CE | input | chip enable, high for an access; low puts the periphery to sleep, and the array keeps its data |
-| WE | input | high writes D into word A |
-| TM_WW | input | weak-write test mode; with WE high the write drivers use only their weak leg |
-| A[3:0] | input | word address |
-| D[15:0] | input | write data |
-| Q[15:0] | output | read data, held until the next read and through sleep |
-| VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
-
-| Timing | Value | Shown by |
-|---|---|---|
-| setup of A, D, WE, TM_WW and CE to the rising edge of CLK | 0.5 ns | setup bench, ss_cold and ff_hot |
-| hold of the same inputs after the rising edge | 0.3 ns | hold bench, ss_cold and ff_hot |
-| t_wake: CE high before the rising edge of the first access after a sleep | 8 ns | wake bench, ss_cold and ff_hot |
-| access: rising edge of CLK to the last valid Q bit | at most 5 ns | access bench, ss_cold at -40 and 85 C |
-
-Inputs are held by latches that are open while CLK is low, from the moment the wordline path is
-off (`doc/notes/latch-opening.md`), and may change anywhere outside the setup and hold window.
-Standby is CE low at a rising edge of CLK, with the clock then stopped in either phase. The
-macro enters sleep once the latched CE is low and the wordline path is off, and wakes at once when
-CE rises, in either phase. A clock stopped high inside an access (CE high at its rising edge)
-holds that access, wordline and all, until the falling edge, as with any synchronous memory. A CE
-that rises less than t_wake before an edge starts no access at that edge.
-
 ## Results
 
 The figures below come from one whole run of `.ci/run` on a clean clone of commit 9f1e17f on
@@ -144,13 +116,42 @@ Q is held by a static latch, so the end of a read moves it by at most 44 mV outs
 planted faults are caught: the array's cut RWL strap by lvs, the wordline clamps wired to iso_n by
 the energy row.
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | 50 MHz clock; an access starts at its rising edge |
+| CE | input | chip enable, high for an access; low puts the periphery to sleep, and the array keeps its data |
+| WE | input | high writes D into word A |
+| TM_WW | input | weak-write test mode; with WE high the write drivers use only their weak leg |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read and through sleep |
+| VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
+
+| Timing | Value | Shown by |
+|---|---|---|
+| setup of A, D, WE, TM_WW and CE to the rising edge of CLK | 0.5 ns | setup bench, ss_cold and ff_hot |
+| hold of the same inputs after the rising edge | 0.3 ns | hold bench, ss_cold and ff_hot |
+| t_wake: CE high before the rising edge of the first access after a sleep | 8 ns | wake bench, ss_cold and ff_hot |
+| access: rising edge of CLK to the last valid Q bit | at most 5 ns | access bench, ss_cold at -40 and 85 C |
+
+Inputs are held by latches that are open while CLK is low, from the moment the wordline path is
+off (`doc/notes/latch-opening.md`), and may change anywhere outside the setup and hold window.
+Standby is CE low at a rising edge of CLK, with the clock then stopped in either phase. The
+macro enters sleep once the latched CE is low and the wordline path is off, and wakes at once when
+CE rises, in either phase. A clock stopped high inside an access (CE high at its rising edge)
+holds that access, wordline and all, until the falling edge, as with any synchronous memory. A CE
+that rises less than t_wake before an edge starts no access at that edge.
+
 ## Run time
 
 The CI run of commit 9f1e17f took 30.6 minutes and 197.3 CPU minutes (user time of `.ci/run`,
 199.5 with system time), against the 200 CPU minutes that it should stay under so that a 2-core
 machine finishes within 120 minutes. The CI run of commit 9195d53, the same design, took 32.7
-minutes and 207.9 CPU minutes, every bench about 5% slower, so the aim is not met with margin and
-stays listed in `signoff/pending`. The minutes below are those of the run of 9f1e17f, the wall
+minutes and 207.9 CPU minutes, every bench about 5% slower, and the CI run of commit 4939a4b, the
+same again, 29.6 minutes and 186.4 CPU minutes. The figure varies by more than its margin, so the
+aim stays listed in `signoff/pending`. The minutes below are those of the run of 9f1e17f, the wall
 time of each bench's runs, one ngspice thread each, with up to 8 runs at once on 8 cores, so they
 are close to the CPU time.
 

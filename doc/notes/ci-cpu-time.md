@@ -4,9 +4,10 @@ CI should finish `signoff run` on every configuration within 200 CPU minutes, so
 machine stays inside its 120 minutes. We measure the user time of `.ci/run` on a clean clone, 8
 runs at once on 8 cores. The CI run of commit 9f1e17f took 197.3 CPU minutes (199.5 with system
 time), and the CI run of commit 9195d53, the same design with 7% fewer qcrit transients, took
-207.9 (210.1). Every bench ran about 5% slower in the second run, so the figure varies by more
-than its margin, and the aim is not met with certainty. The row ci-cpu-time in signoff/pending
-keeps it open with both figures.
+207.9 (210.1), and the CI run of commit 4939a4b, the same again, took 186.4 (188.5). Every bench
+ran about 5% slower in the second run than in the first, so the figure varies by more than its
+margin, and the aim is not met with certainty. The row ci-cpu-time in signoff/pending keeps it
+open with these figures.
 
 ## Where the time goes
 
