@@ -13,7 +13,8 @@ set bits 16
 
 # CYCLE PROGRAMS
 # W addr data: write, T addr data: weak write (TM_WW), R addr: read, S: CE low with CLK stopped low,
-# I: CE low with CLK running, H: CE low with CLK stopped high after its rising edge. A cycle may
+# I: CE low with CLK running, H: CE low with CLK stopped high after its rising edge, A: CE high with
+# CLK stopped low. A cycle may
 # end in -change TIME (its inputs change TIME after the previous rising edge) and -repeat COUNT.
 proc checkerboard {word inverse} {
     set value 0
@@ -37,6 +38,10 @@ set programs [dict create]
 dict set programs function [list 11e-9 [function_program]]
 dict set programs access [list 11e-9 {I {W 0 0x0000} {W 15 0xffff} {R 0} {R 15} {R 0} {R 15}}]
 dict set programs energy [list 11e-9 {I {W 7 0x0000} {R 7} {W 7 0xffff} {R 7} I}]
+# The model bench times the second and third reads, which toggle every Q bit, and takes the awake
+# idle current in the last cycle. It wakes with CLK stopped low: woken with CLK running, as in the
+# access program, its run stopped with a time step too small in the wake at sf_cold.
+dict set programs model [list 11e-9 {A {W 0 0x0000} {W 15 0xffff} {R 0} {R 15} {R 0} A}]
 set leakage {I}
 for {set w 0} {$w < 16} {incr w} { lappend leakage [list W $w [checkerboard $w 0]] }
 lappend leakage S S S S S S S
@@ -72,6 +77,7 @@ proc levels {cycle previous} {
         S { dict set levels clk 0; dict set levels ce 0 }
         H { dict set levels clk held; dict set levels ce 0 }
         I { dict set levels ce 0 }
+        A { dict set levels clk 0 }
         default { error "unknown cycle $cycle" }
     }
     if {$addr eq ""} { set addr [dict get $previous addr] }

@@ -94,9 +94,12 @@ the flow, not built yet and listed in `signoff/pending`.
 | weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic defect cell, column slice |
 | energy | at most 4 pJ | 3.45 pJ (write 2.82, read 4.07) | tt | schematic periphery, extracted array |
 | leakage | at most 1 uA | 0.719 uA after 20 us, VDDP at 12 mV, bitlines at 66 mV | ff_hot | schematic periphery, extracted array |
-| model_access | at most 15 % | not built yet | | |
-| sequencer_bench, sequencer_reset | 0 | not built yet | | |
-| flow_* | 0 violations, slack at least 0 | not built yet | | |
+| model_access | at most 15 % | 10.6 % (model 1.136 ns, macro 1.271 ns) | fs_hot | model against schematic periphery, extracted array |
+| sequencer_bench | 0 failures | 0 of 463 checks | | sequencer RTL around the model, Icarus |
+| sequencer_reset | 0 unknown bits | 0 of 47 | | sequencer RTL, Icarus |
+| flow_violations | 0 | 0 | | routed sequencer, stock OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 10.535 ns, 0.437 ns | slow corner, 5% derate | routed sequencer |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 11.382 ns, 0.094 ns | fast corner, 5% derate | routed sequencer |
 | screen_pins (project row) | 32 bits | 32 | tt | schematic periphery and defect cells |
 | input_setup (project row) | 64 bits at 0.5 ns setup | 64 | ss_cold and ff_hot | schematic periphery, extracted array |
 | input_hold (project row) | 64 bits at 0.3 ns hold | 64 | ss_cold and ff_hot | schematic periphery, extracted array |
@@ -114,7 +117,13 @@ From a collapsed VDDP the wake is slowest at ss_cold: the sleep block bench (sch
 gives VDDP within 5% of VDD 3.1 ns after CE and ISO released after 3.0 ns, well inside t_wake.
 Q is held by a static latch, so the end of a read moves it by at most 44 mV outside the rails. The
 planted faults are caught: the array's cut RWL strap by lvs, the wordline clamps wired to iso_n by
-the energy row.
+the energy row, a header drawn at a quarter of its width by the vddp_droop row (its off current is
+part of the model's standby current), and a screen sequencer that leaves out the inverse pass by
+the sequencer bench.
+
+`doc/datasheet.md` is the datasheet for an integrator: pins, timing, modes, power, critical
+charge, read margin, the weak-write screen over the corners, the model and the sequencer, with
+the source and run of every figure.
 
 ## Pins
 
@@ -176,8 +185,9 @@ figure and what was tried is in `doc/notes/ci-cpu-time.md`.
 
 ## Tools and set-up
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, `tclsh` with tcllib,
-GNU make, and `signoff`, the sign-off command installed on the machine. `signoff` judges every
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Icarus Verilog
+(`iverilog`, `vvp`), Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, `tclsh` with
+tcllib, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff` judges every
 figure against the specification's limits, and checks the drawn cell and array with the kit's DRC
 deck and an LVS match. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows are
 still open the last line is `SIGNOFF OPEN`, and the open rows are listed in `signoff/pending`.
@@ -196,6 +206,11 @@ make test
 | `make sim` | the function bench at tt through `signoff sim` |
 | `make test` | the Tcl tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make blocks` | the standalone block benches in `benches/blocks`, each at its own corner |
+| `make sequencer` | the screen sequencer's testbench around the model at tt, and its reset test, in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow/ |
+| `make flow-timing` | the routed sequencer timed at the slow and fast corners, one at a time, with a 5% derate |
+| `make model-params` | regenerates `model/params/` from the model bench's figures (FIGURES=DIR) and a values.csv of a whole signoff run (VALUES=FILE) |
+| `make plots` | the datasheet's plots from their runs, outside CI (needs gnuplot) |
 | `make crossings` | the block benches and the snm, qcrit, weak_write and column_read decks at the corner crossings, outside CI (`doc/notes/corner-crossings.md`) |
 
 CI runs `.ci/run`, which installs the packages it uses and calls `make test`.
@@ -208,7 +223,12 @@ CI runs `.ci/run`, which installs the packages it uses and calls `make test`.
 | layout/ | the Magic scripts of the bitcell and the array |
 | benches/ | ngspice decks for `signoff`, the harness, the power-up state and the generated stimuli |
 | benches/blocks/ | short standalone benches of single blocks |
-| scripts/ | netlist and stimulus generators, the measurement scripts (`butterfly.tcl`, `lastq.tcl`, `kitrules.tcl`), the crossings runner and the layout plots |
+| benches/model/ | the model bench's block decks and its transistor run of the macro |
+| model/ | the real-number SystemVerilog model, its parameters for each corner and their generator |
+| rtl/ | the weak-write screen sequencer |
+| tb/ | the sequencer's testbench and reset test, and the model's read testbench |
+| flow/ | the stock-flow configuration, SDC and hooks of the sequencer |
+| scripts/ | netlist and stimulus generators, the measurement scripts (`butterfly.tcl`, `lastq.tcl`, `kitrules.tcl`, `model_bench.tcl`, `simlog.tcl`, `flowlog.tcl`), the crossings runner, the layout plots, and the datasheet plots in `scripts/plots/` |
 | tests/ | tcltest files for the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the configurations of the macro, the bitcell and the array, the copy of the locked limits, and `pending` |
-| doc/ | the design review table, the layout plots and the notes on each design failure |
+| doc/ | the datasheet, the design review table, the plots and the notes on each design failure |

@@ -62,6 +62,22 @@ value's result and tries both ends first, instead of bracketing from 0 again. Re
 each of the five corners, it gave every figure as before with 7% fewer transients (4,080 against
 4,388), about 1.4 CPU minutes of the whole run.
 
+## Attempt 4
+
+The model bench's transistor run stopped in its first wake at sf_cold at reltol 5e-4 when the macro
+woke with CLK running, and ran through once it woke with CLK stopped low (doc/notes/model-access.md).
+We tried the same in the function deck at reltol 1e-3: the first cycle held CLK low while CE rose.
+It stopped again in the wake at ss_cold and at sf_cold, at 42.8 and 42.6 ns, with the same node
+named (the harness's CLK buffer), so the CLK edge is not the cause. Short runs of the first 80 ns
+at ss_cold with reltol 1e-3 and each of rshunt 1e12, gmin 1e-10, abstol 1e-13, vntol 1e-7 and xmu
+0.5 stopped there as well. chgtol 1e-16 and trtol 3 ran through, but trtol 3 took 1,463 time
+points to 300 ns against 1,413 at reltol 5e-4, and trtol 4, 5 and 6 stopped in the wake, so
+nothing was gained. The function deck stays at reltol 5e-4 with its idle first cycle.
+
+The model bench (about 8.3 CPU minutes over five corners), the flow (about 1.4) and the planted
+header fault, which reruns the two access runs of vddp_droop (about 3.2), add about 13 CPU
+minutes to the whole run.
+
 ## What is left
 
 Without a looser tolerance in the function deck the run stays near 200 CPU minutes. The next
