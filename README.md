@@ -72,12 +72,18 @@ A healthy cell holds its node, and a cell whose pull-up is four times too long f
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 9f1e17f on
-2026-12-25 (8 cores). The periphery is the schematic with its estimated wire loads; the array
-(and, for qcrit, the cell) is the netlist extracted from the drawn layout, as signoff simulates
-every block listed with its layout. The last lines were `SIGNOFF PASS` for the bitcell and the
-array, and `SIGNOFF OPEN` for kunqcell, whose open rows are those of the model, the sequencer and
-the flow, not built yet and listed in `signoff/pending`.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 85fdb83 on
+2026-12-25 (8 cores), and are those of the datasheet (`doc/datasheet.md`). The periphery is the
+schematic with its estimated wire loads; the array (and, for qcrit, the cell) is the netlist
+extracted from the drawn layout, as signoff simulates every block listed with its layout. The last
+line was `SIGNOFF PASS` for each of the three configurations: the bitcell, the array and kunqcell.
+
+`signoff run signoff/kunqcell.toml --release` was run once, on a clean clone of commit 85fdb83
+after `make all`, and its last line was:
+
+```
+SIGNOFF PASS kunqcell: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
 
 | Row | Limit | Result | Where the worst was | Source |
 |---|---|---|---|---|
@@ -94,7 +100,7 @@ the flow, not built yet and listed in `signoff/pending`.
 | weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic defect cell, column slice |
 | energy | at most 4 pJ | 3.45 pJ (write 2.82, read 4.07) | tt | schematic periphery, extracted array |
 | leakage | at most 1 uA | 0.719 uA after 20 us, VDDP at 12 mV, bitlines at 66 mV | ff_hot | schematic periphery, extracted array |
-| model_access | at most 15 % | 10.6 % (model 1.136 ns, macro 1.271 ns) | fs_hot | model against schematic periphery, extracted array |
+| model_access | at most 15 % | 10.64 % (model 1.136 ns, macro 1.271 ns); 8.08 % to 10.64 % over the corners | fs_hot | model against schematic periphery, extracted array |
 | sequencer_bench | 0 failures | 0 of 463 checks | | sequencer RTL around the model, Icarus |
 | sequencer_reset | 0 unknown bits | 0 of 47 | | sequencer RTL, Icarus |
 | flow_violations | 0 | 0 | | routed sequencer, stock OpenROAD flow |
@@ -155,33 +161,35 @@ that rises less than t_wake before an edge starts no access at that edge.
 
 ## Run time
 
-The CI run of commit 9f1e17f took 30.6 minutes and 197.3 CPU minutes (user time of `.ci/run`,
-199.5 with system time), against the 200 CPU minutes that it should stay under so that a 2-core
-machine finishes within 120 minutes. The CI run of commit 9195d53, the same design, took 32.7
-minutes and 207.9 CPU minutes, every bench about 5% slower, and the CI run of commit 4939a4b, the
-same again, 29.6 minutes and 186.4 CPU minutes. The figure varies by more than its margin, so the
-aim stays listed in `signoff/pending`. The minutes below are those of the run of 9f1e17f, the wall
-time of each bench's runs, one ngspice thread each, with up to 8 runs at once on 8 cores, so they
-are close to the CPU time.
+The CI run of commit 85fdb83 took 27.0 minutes and 175.2 CPU minutes (user time of `.ci/run`,
+177.2 with system time), against the 200 CPU minutes that it should stay under so that a 2-core
+machine finishes within 120 minutes. Four earlier CI runs of the design without the model,
+sequencer and flow benches took 186.4 to 207.9 CPU minutes, and every bench ran 15 to 20% slower
+in them than in this one. We did not find why, so the figure moves with the machine by about its
+margin (`doc/notes/ci-cpu-time.md`).
+The release run of the same commit (kunqcell alone) took 26.4 minutes and 174.6 CPU minutes. The
+minutes below are the wall time of each bench's runs in the CI run of 85fdb83, one ngspice
+thread each, with up to 8 runs at once on 8 cores, so they are close to the CPU time.
 
 | Bench | Runs | Minutes | Each run |
 |---|---|---|---|
-| function | 5 | 77.1 | 15.4 min (about 7,600 time points) |
-| column_read | 150 | 25.6 | 10.2 s |
-| weak_write | 500 | 23.5 | 2.8 s |
-| qcrit | 500 | 20.4 | 2.4 s |
-| wake | 2 | 11.9 | 6.0 min |
-| snm | 2000 | 10.6 | 0.3 s |
-| setup, hold | 2 each | 5.5, 5.1 | 2.6 min |
-| leakage, leakage_high | 1 each | 4.2, 4.2 | |
-| access | 2 | 3.4 | |
-| screen, energy | 1 each | 1.8, 1.6 | |
-| array: rbl_discharge | 3 | 1.1 | |
-| faults (energy on the patched copy, the array's lvs) | | about 2 | |
+| function | 5 | 63.9 | 12.8 min (about 7,600 time points) |
+| column_read | 150 | 21.7 | 8.7 s |
+| weak_write | 500 | 18.3 | 2.2 s |
+| qcrit | 500 | 15.5 | 1.9 s |
+| wake | 2 | 10.3 | 5.2 min |
+| snm | 2000 | 8.6 | 0.26 s |
+| model | 5 | 8.4 | 1.7 min (block decks 0.4, macro run 1.3) |
+| setup, hold | 2 each | 4.6, 4.3 | 2.2 min |
+| leakage, leakage_high | 1 each | 3.6, 3.5 | |
+| access | 2 | 2.9 | |
+| screen, energy | 1 each | 1.6, 1.3 | |
+| flow | 1 | 1.3 | the stock flow from RTL, and timing at two corners |
+| sequencer, kitrules | 1 each | under 0.1 | |
+| faults (energy, vddp_droop and the sequencer bench on patched copies, the array's lvs) | 4 | about 4 | |
 
 The function bench is the bound, because each macro run simulates about 3,450 PSP devices, 1,656
-of them in the extracted array, and model evaluation takes 90% of its time. The history of the
-figure and what was tried is in `doc/notes/ci-cpu-time.md`.
+of them in the extracted array, and model evaluation takes 90% of its time.
 
 ## Tools and set-up
 

@@ -17,7 +17,7 @@ Every figure below names its source and its run.
 
 | Run | What it is |
 |---|---|
-| CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25; the same circuits as this release |
+| CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25; the same circuits as this release, whose own CI run (commit 85fdb83) gave every one of these figures again |
 | model bench | `signoff sim signoff/kunqcell.toml model --corner C --samples 0` at each corner, the runs that generated `model/params/` |
 | plots | the runs named under each plot, remade by `make plots` |
 
