@@ -163,13 +163,15 @@ that rises less than t_wake before an edge starts no access at that edge.
 
 The CI run of commit 85fdb83 took 27.0 minutes and 175.2 CPU minutes (user time of `.ci/run`,
 177.2 with system time), against the 200 CPU minutes that it should stay under so that a 2-core
-machine finishes within 120 minutes. Four earlier CI runs of the design without the model,
-sequencer and flow benches took 186.4 to 207.9 CPU minutes, and every bench ran 15 to 20% slower
-in them than in this one. We did not find why, so the figure moves with the machine by about its
-margin (`doc/notes/ci-cpu-time.md`).
-The release run of the same commit (kunqcell alone) took 26.4 minutes and 174.6 CPU minutes. The
-minutes below are the wall time of each bench's runs in the CI run of 85fdb83, one ngspice
-thread each, with up to 8 runs at once on 8 cores, so they are close to the CPU time.
+machine finishes within 120 minutes. The release run of kunqcell alone on the same commit took
+26.4 minutes and 174.6 CPU minutes. The CI run of commit 9414bea, with the same circuits and
+benches, took 28.6 minutes and 185.0 CPU minutes (187.1 with system time) and gave every figure
+again. Four earlier CI runs of the design without the model, sequencer and flow benches took 186.4
+to 207.9 CPU minutes, and every bench ran 15 to 20% slower in them than in the run of 85fdb83 with
+the same time points. We did not find why, so the figure moves with the machine by about its
+margin (`doc/notes/ci-cpu-time.md`). The minutes below are the wall time of each bench's runs in
+the CI run of 85fdb83, one ngspice thread each, with up to 8 runs at once on 8 cores, so they are
+close to the CPU time.
 
 | Bench | Runs | Minutes | Each run |
 |---|---|---|---|

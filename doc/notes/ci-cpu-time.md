@@ -85,11 +85,12 @@ took 175.2 CPU minutes (177.2 with system time) and 27.0 minutes, and the releas
 alone on the same commit 174.6 CPU minutes. Every bench that the earlier runs also had ran 15 to
 20% faster than in the run of 9f1e17f (function 63.9 minutes against 77.1, column_read 21.7
 against 25.6), with the same decks and the same time points. We did not find the cause, so the
-CPU time of the same run moves by about as much as its margin from one machine state to another.
+CPU time of the same run moves by about as much as its margin from one machine state to another. The CI run of commit 9414bea, with the same circuits and benches, took 185.0 CPU minutes
+(187.1 with system time), the function bench 68.0 minutes, and gave every figure again.
 
 ## What is left
 
-The margin to 200 CPU minutes was about 12% in the runs of 85fdb83. The larger cuts still open are the
+The margin to 200 CPU minutes was 7.5 to 12% in the runs of 85fdb83 and 9414bea. The larger cuts still open are the
 function, setup and hold decks at reltol 1e-3 (about 14 CPU minutes, once the stop near VDDP of
 0.5 V in the first wake is understood) and fewer devices in the write driver's precharge gates
 (about 130 devices, 4% of every macro run).
