@@ -118,8 +118,12 @@ set grid [lsort -real -unique $grid]
 set index_a 0
 set index_b 0
 set gaps {}
+set lows {}
 foreach w $grid {
-    lappend gaps [expr {[t_at $curve_b $w index_b] - [t_at $curve_a $w index_a]}]
+    set t_a [t_at $curve_a $w index_a]
+    set t_b [t_at $curve_b $w index_b]
+    lappend gaps [expr {$t_b - $t_a}]
+    lappend lows [expr {min($t_a, $t_b)}]
 }
 
 # LOBES
@@ -143,12 +147,20 @@ if {[llength $crossings] > 1} { fail "the curves cross at more than one metastab
 lassign [lindex $crossings 0] low_end high_start
 
 set lobe_q0 0.0
+set widest_q0 $low_end
 for {set i $low_end} {$i >= 0 && [lindex $gaps $i] < 0} {incr i -1} {
-    set lobe_q0 [expr {max($lobe_q0, -[lindex $gaps $i])}]
+    if {-[lindex $gaps $i] > $lobe_q0} {
+        set lobe_q0 [expr {-[lindex $gaps $i]}]
+        set widest_q0 $i
+    }
 }
 set lobe_q1 0.0
+set widest_q1 $high_start
 for {set i $high_start} {$i < [llength $gaps] && [lindex $gaps $i] > 0} {incr i} {
-    set lobe_q1 [expr {max($lobe_q1, [lindex $gaps $i])}]
+    if {[lindex $gaps $i] > $lobe_q1} {
+        set lobe_q1 [lindex $gaps $i]
+        set widest_q1 $i
+    }
 }
 
 # A diagonal of the square spans half the gap in t along each axis.
@@ -158,3 +170,12 @@ set side_q1 [expr {500.0 * $lobe_q1}]
 puts [format "read_snm_mv = %.3f" [expr {min($side_q0, $side_q1)}]]
 puts [format "snm_lobe_q1_mv = %.3f" $side_q1]
 puts [format "snm_lobe_q0_mv = %.3f" $side_q0]
+
+# SQUARE
+# The lower corner of the square in the smaller lobe (the q = 1 lobe where both are equal), in
+# volts, for the datasheet's plot.
+set widest [expr {$side_q1 <= $side_q0 ? $widest_q1 : $widest_q0}]
+set w [lindex $grid $widest]
+set t [lindex $lows $widest]
+puts [format "snm_square_q_v = %.6f" [expr {($w + $t) / 2.0}]]
+puts [format "snm_square_qb_v = %.6f" [expr {($t - $w) / 2.0}]]

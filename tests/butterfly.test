@@ -44,6 +44,12 @@ test butterfly-read-1 {low level lifted by the access device} -body {
         [figure $result snm_lobe_q0_mv]
 } -result {0 318.2 318.2 318.2}
 
+# The square of the known case sits in the q = 1 lobe from q = 0.6 V, qb = 0 V.
+test butterfly-square-1 {corner of the square, known case} -body {
+    set result [butterfly butterfly_known]
+    list [figure $result snm_square_q_v] [figure $result snm_square_qb_v]
+} -result {0.6 0.0}
+
 # WORST LOBE IN BOTH ORDERS
 # The inverter driving qb switches between 0.3 V and 0.5 V, the other between 0.4 V and 0.6 V,
 # so the q = 1 lobe is 5/12 V and the q = 0 lobe 19/60 V.
@@ -52,6 +58,14 @@ test butterfly-order-1 {q = 0 lobe smaller} -body {
     list [lindex $result 0] [figure $result read_snm_mv] [figure $result snm_lobe_q1_mv] \
         [figure $result snm_lobe_q0_mv]
 } -result {0 316.7 416.7 316.7}
+
+# The square is drawn in the smaller lobe, q below qb in the q = 0 lobe.
+test butterfly-square-2 {corner of the square in the smaller lobe, both orders} -body {
+    set first [butterfly butterfly_order_a]
+    set second [butterfly butterfly_order_b]
+    list [figure $first snm_square_q_v] [figure $first snm_square_qb_v] \
+        [figure $second snm_square_q_v] [figure $second snm_square_qb_v]
+} -result {0.0 0.6 0.6 0.0}
 
 test butterfly-order-2 {q = 1 lobe smaller} -body {
     set result [butterfly butterfly_order_b]
