@@ -6,7 +6,7 @@ low-leakage cell and a sleeping periphery. Each finding below was shown by a con
 through the plan. The first review gave R1 to R10, the second S1 to S3, and the review of the
 standby and energy change R11 to R15. R16 was found in the first cut's waveforms.
 The table keeps the failing case, its severity, what was done about it, and the bench or run that
-covers it. Rows still open are also listed in ``signoff/pending``.
+covers it. Rows still open would also be listed in ``signoff/pending``, which is empty.
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +80,11 @@ covers it. Rows still open are also listed in ``signoff/pending``.
      - serious
      - Circuit faults aim at the short single-corner rows (``access_time``, ``leakage``,
        ``energy``). The first, wordline clamps wired to iso_n, fails ``energy`` at tt (4.47 pJ in a
-       ``signoff sim`` of the patched tree).
-     - The ``faults`` check of ``signoff run``. The fault that moves a model figure is open with
-       the model, listed in ``signoff/pending``.
+       ``signoff sim`` of the patched tree). The second, header devices drawn at one finger's
+       width, fails ``vddp_droop`` at ss_cold (99.3 mV) and moves the model's standby current,
+       through the model bench's sleep block run (``doc/notes/model-access.md``).
+     - The ``faults`` check of ``signoff run`` (energy and vddp_droop rerun on patched copies,
+       about 4 CPU minutes in the CI run of 85fdb83).
    * - R9
      - The periphery energy was budgeted at half its real value.
      - minor
@@ -110,13 +112,14 @@ covers it. Rows still open are also listed in ``signoff/pending``.
        after the edge can reach latches that are still open.
      - serious
      - The inputs have a setup time of 0.5 ns and a hold time of 0.3 ns to the rising edge of CLK.
-       The sequencer flow must use the same figures as output constraints when it is built.
+       The screen sequencer's flow uses the same figures, and the 8 ns t_wake on CE, as output
+       constraints (``flow/wwscreen.sdc``).
        The hold bench then showed a third case at ff_hot: the latches opened on the falling edge
        while the write wordline was still high, so the next cycle's data overwrote the word. The
        latch gate now opens only once the wordline path is off
        (``doc/notes/latch-opening.md``).
      - Project rows ``input_setup`` and ``input_hold`` (benches ``setup`` and ``hold``) at ss_cold
-       and ff_hot. The flow constraint is open with the sequencer.
+       and ff_hot, and rows ``flow_hold_slow`` and ``flow_hold_fast`` (bench ``flow``).
    * - S3
      - With one stored value the off-NMOS strike always hits the same node, so an asymmetric or
        mismatched cell can pass on its stronger node.
