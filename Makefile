@@ -30,19 +30,26 @@ signoff: all
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# Drawn bitcell, replica and array, in Magic from layout/*.tcl. Magic carries on after a script
-# error, so the outputs are removed first and checked after.
+# Drawn blocks, in Magic from layout/NAME.tcl, each into build/layout/NAME.gds (the bitcell script
+# also writes the replica, and the array script a flat copy). `make layout-NAME` draws one block.
+# Magic carries on after a script error, so each block's outputs are removed first and checked after.
 MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_OUT := bitcell.gds replica.gds array.gds array_flat.mag
+DRAWN := bitcell array
+LAYOUT_EXTRA_bitcell := replica.gds
+LAYOUT_EXTRA_array := array_flat.mag
 
-layout:
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/bitcell.tcl < /dev/null > bitcell.log 2>&1
-	cd build/layout && $(MAGIC) ../../layout/array.tcl < /dev/null > array.log 2>&1
-	@cd build/layout && for file in $(LAYOUT_OUT); do \
-	    test -s $$file || { echo "layout: $$file was not written, see build/layout/*.log"; exit 1; }; \
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-array: layout-bitcell
+
+layout-%:
+	@mkdir -p build/layout
+	@cd build/layout && rm -f $*.gds $*.log $(LAYOUT_EXTRA_$*)
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@cd build/layout && for file in $*.gds $(LAYOUT_EXTRA_$*); do \
+	    test -s $$file || { echo "layout: $$file was not written, see build/layout/$*.log"; exit 1; }; \
 	done
-	@grep -h '^drc ' build/layout/*.log
+	@grep -h '^drc ' build/layout/$*.log
 
 # Block benches, standalone at their own corners. ngspice exits 0 after a failed measure, so a
 # log with an error, a failed measure or a figure that is not a number also fails the target.
