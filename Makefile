@@ -34,13 +34,16 @@ signoff: all
 # also writes the replica, and the array script a flat copy). `make layout-NAME` draws one block.
 # Magic carries on after a script error, so each block's outputs are removed first and checked after.
 MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := bitcell array
+DRAWN := bitcell array precharge senseamp writedrv column rowdec timer
 LAYOUT_EXTRA_bitcell := replica.gds
 LAYOUT_EXTRA_array := array_flat.mag
 
 layout: $(addprefix layout-,$(DRAWN))
 
 layout-array: layout-bitcell
+layout-writedrv: layout-senseamp
+layout-column: layout-precharge layout-writedrv
+layout-timer: layout-rowdec
 
 layout-%:
 	@mkdir -p build/layout

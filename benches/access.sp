@@ -20,6 +20,7 @@ kunqcell access: CLK to the last Q bit, reads of both values after writes
 .control
 set num_threads=1
 save v(vdd) v(xdut.vddp) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7) v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
 * A 2 ns max step, as in the function deck: with 0.5 ns the run stopped with a time step too small
 * in its first wake at ss_cold, -40 C (doc/notes/sleep-latch.md). The edges set their own steps.
 tran 0.5n 182n 0 2n
@@ -77,6 +78,32 @@ end
 compose peaks values 0 above0 above1 above2 above3 above4 above5 above6 above7 above8 above9 above10 above11 above12 above13 above14 above15 below0 below1 below2 below3 below4 below5 below6 below7 below8 below9 below10 below11 below12 below13 below14 below15
 let q_excursion_mv = vecmax(peaks) * 1e3
 echo "q_excursion_mv = $&q_excursion_mv"
+
+* BITLINE LEVEL
+* The highest bitline above VDD from each read's rising edge to 5 ns after it, while the
+* precharge turns off and SAE fires. The read margin bench is biased at this level.
+compose read_from values 110e-9 130e-9 150e-9 170e-9
+let reading = 0 * time
+let w = 0
+while w < length(read_from)
+  let inside = (time ge read_from[w]) * (time le read_from[w] + 5e-9)
+  if mean(inside) * length(inside) < 1
+    echo "Error: no time point in the read window"
+    quit 1
+  end
+  let reading = reading + inside
+  let w = w + 1
+end
+let notreading = 10 * (1 - reading)
+let bl_peak = -10
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let peak = vecmax(v(xdut.bl$bit) - v(vdd) - notreading)
+  let bl_peak = bl_peak + (peak - bl_peak) * (peak gt bl_peak)
+  let peak = vecmax(v(xdut.blb$bit) - v(vdd) - notreading)
+  let bl_peak = bl_peak + (peak - bl_peak) * (peak gt bl_peak)
+end
+let bitline_above_vdd_mv = bl_peak * 1e3
+echo "bitline_above_vdd_mv = $&bitline_above_vdd_mv"
 
 * VDDP DROOP
 * From just before the first access edge, once the wake has brought VDDP up, to the end.

@@ -40,7 +40,7 @@ xrdn rd_n we done vdd 0 sg13g2_nor2_1
 xwlenn wlen_n we done_n acc vdd 0 sg13g2_o21ai_1
 xwlend wlen_d wlen_n vdd 0 sg13g2_buf_1
 xwlen wlen wlen_d vdd 0 sg13g2_inv_2
-xrwlen rwlen acc rd_n vdd 0 sg13g2_and2_1
+xrwlen rwlen wlen rd_n vdd 0 sg13g2_and2_1
 xpdly1 pre_d1 wlen_d vdd 0 sg13g2_buf_1
 xpdly2 path_off pre_d1 vdd 0 sg13g2_buf_1
 xpren pre_n wlen_n path_off vdd 0 sg13g2_nand2_2
@@ -91,52 +91,67 @@ xcrwl rwl 0 cparasitic c=5.5f
 * ROW 15 DECODE PATH
 * Copied from rowdec for A = 15, with the address inputs tied high. The other decoded paths
 * stay off through the run, so only the gates that they hang on WLEN, plo3, phi3 and KILL_N
-* are kept, each group as one device of the summed width (below).
-xpplo3a plo3_n wlen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpplo3b plo3_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpplo3c plo3_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnplo3a plo3_n wlen plo3_x 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xnplo3b plo3_x vdd plo3_y 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xnplo3c plo3_y vdd 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpplo3o plo3 plo3_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xnplo3o plo3 plo3_n 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xcplo3 plo3 0 cparasitic c=5f
-xpphi3a phi3_n wlen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpphi3b phi3_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpphi3c phi3_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnphi3a phi3_n wlen phi3_x 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xnphi3b phi3_x vdd phi3_y 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xnphi3c phi3_y vdd 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpphi3o phi3 phi3_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xnphi3o phi3 phi3_n 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xcphi3 phi3 0 cparasitic c=5f
-xpw15a wl15_n plo3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpw15b wl15_n phi3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpw15k wl15_n kill_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xnw15a wl15_n plo3 wl15_x 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xnw15b wl15_x phi3 wl15_y 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xnw15k wl15_y kill_n 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xpw15o wl15 wl15_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xnw15o wl15 wl15_n 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcl15 wl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* are kept, each group as one device of the summed width (below). Sizes and junctions follow
+* cells/rowdec.spice.
+* Every decoder device takes pre_layout=0, as in the extracted netlist, since the kit's default
+* adds its own estimate of the wiring to the gate overlap and the wire is added below. With the
+* default this copy was 23% slower than the extracted decoder under the wordline bench's load
+* (393 against 320 ps at tt).
+xpplo3a plo3_n wlen vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.4148p as=0.2318p pd=3.12u ps=1.6u pre_layout=0
+xpplo3b plo3_n vdd vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.2318p as=0.2318p pd=1.6u ps=1.6u pre_layout=0
+xpplo3c plo3_n vdd vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.2318p as=0.4148p pd=1.6u ps=3.12u pre_layout=0
+xnplo3a plo3_n wlen plo3_x 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.3944p as=0.2204p pd=3u ps=1.54u pre_layout=0
+xnplo3b plo3_x vdd plo3_y 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.2204p as=0.2204p pd=1.54u ps=1.54u pre_layout=0
+xnplo3c plo3_y vdd 0 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.2204p as=0.3944p pd=1.54u ps=3u pre_layout=0
+xpplo3o plo3 plo3_n vdd vdd sg13_lv_pmos w=4.88u l=0.13u ng=1 ad=0.9272p as=1.2932p pd=6.4u ps=9.44u pre_layout=0
+xnplo3o plo3 plo3_n 0 0 sg13_lv_nmos w=4.64u l=0.13u ng=1 ad=0.8816p as=1.2296p pd=6.16u ps=9.08u pre_layout=0
+xpphi3a phi3_n wlen vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.4148p as=0.2318p pd=3.12u ps=1.6u pre_layout=0
+xpphi3b phi3_n vdd vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.2318p as=0.2318p pd=1.6u ps=1.6u pre_layout=0
+xpphi3c phi3_n vdd vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.2318p as=0.4148p pd=1.6u ps=3.12u pre_layout=0
+xnphi3a phi3_n wlen phi3_x 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.3944p as=0.2204p pd=3u ps=1.54u pre_layout=0
+xnphi3b phi3_x vdd phi3_y 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.2204p as=0.2204p pd=1.54u ps=1.54u pre_layout=0
+xnphi3c phi3_y vdd 0 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.2204p as=0.3944p pd=1.54u ps=3u pre_layout=0
+xpphi3o phi3 phi3_n vdd vdd sg13_lv_pmos w=4.88u l=0.13u ng=1 ad=0.9272p as=1.2932p pd=6.4u ps=9.44u pre_layout=0
+xnphi3o phi3 phi3_n 0 0 sg13_lv_nmos w=4.64u l=0.13u ng=1 ad=0.8816p as=1.2296p pd=6.16u ps=9.08u pre_layout=0
+xpw15a wl15_n plo3 vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.4148p as=0.2318p pd=3.12u ps=1.6u pre_layout=0
+xpw15b wl15_n phi3 vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.2318p as=0.2318p pd=1.6u ps=1.6u pre_layout=0
+xpw15k wl15_n kill_n vdd vdd sg13_lv_pmos w=1.22u l=0.13u ng=1 ad=0.2318p as=0.4148p pd=1.6u ps=3.12u pre_layout=0
+xnw15a wl15_n plo3 wl15_x 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.3944p as=0.2204p pd=3u ps=1.54u pre_layout=0
+xnw15b wl15_x phi3 wl15_y 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.2204p as=0.2204p pd=1.54u ps=1.54u pre_layout=0
+xnw15k wl15_y kill_n 0 0 sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.2204p as=0.3944p pd=1.54u ps=3u pre_layout=0
+xpw15o wl15 wl15_n vdd vdd sg13_lv_pmos w=3.66u l=0.13u ng=1 ad=0.8784p as=0.8784p pd=6.32u ps=6.32u pre_layout=0
+xnw15o wl15 wl15_n 0 0 sg13_lv_nmos w=3.48u l=0.13u ng=1 ad=0.8352p as=0.8352p pd=6.08u ps=6.08u pre_layout=0
+xcl15 wl15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u pre_layout=0
 
 * OFF DECODE PATHS
 * WLEN: the first input of the six other predecoders. Their output node stays high and the
 * node below the input floats, on the junctions of the next NMOS in the stack.
-xpwlenl vdd wlen vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=16.08u ps=16.08u
-xnwlenl vdd wlen wlen_x 0 sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=22.08u ps=22.08u
-xnwlenx wlen_x 0 0 0 sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=22.08u ps=22.08u
+xpwlenl vdd wlen vdd vdd sg13_lv_pmos w=7.32u l=0.13u ng=1 ad=2.4888p as=1.3908p pd=18.72u ps=9.6u pre_layout=0
+xnwlenl vdd wlen wlen_x 0 sg13_lv_nmos w=6.96u l=0.13u ng=1 ad=2.3664p as=1.3224p pd=18u ps=9.24u pre_layout=0
+xnwlenx wlen_x 0 0 0 sg13_lv_nmos w=6.96u l=0.13u ng=1 ad=1.3224p as=1.3224p pd=9.24u ps=9.24u pre_layout=0
 * plo3: the first input of the drivers of rows 3, 7 and 11, whose second input is low
-xpplo3l vdd plo3 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=11.04u ps=11.04u
-xnplo3l vdd plo3 plo3_l 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=17.04u ps=17.04u
-xnplo3m plo3_l 0 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=17.04u ps=17.04u
+xpplo3l vdd plo3 vdd vdd sg13_lv_pmos w=3.66u l=0.13u ng=1 ad=1.2444p as=0.6954p pd=9.36u ps=4.8u pre_layout=0
+xnplo3l vdd plo3 plo3_l 0 sg13_lv_nmos w=3.48u l=0.13u ng=1 ad=1.1832p as=0.6612p pd=9u ps=4.62u pre_layout=0
+xnplo3m plo3_l 0 0 0 sg13_lv_nmos w=3.48u l=0.13u ng=1 ad=0.6612p as=0.6612p pd=4.62u ps=4.62u pre_layout=0
 * phi3: the second input of the drivers of rows 12, 13 and 14, whose first input is low
-xpphi3l vdd phi3 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=11.04u ps=11.04u
-xnphi3l phi3_l phi3 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=17.04u ps=17.04u
-xnphi3m vdd 0 phi3_l 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=17.04u ps=17.04u
+xpphi3l vdd phi3 vdd vdd sg13_lv_pmos w=3.66u l=0.13u ng=1 ad=0.6954p as=0.6954p pd=4.8u ps=4.8u pre_layout=0
+xnphi3l phi3_l phi3 0 0 sg13_lv_nmos w=3.48u l=0.13u ng=1 ad=0.6612p as=0.6612p pd=4.62u ps=4.62u pre_layout=0
+xnphi3m vdd 0 phi3_l 0 sg13_lv_nmos w=3.48u l=0.13u ng=1 ad=1.1832p as=0.6612p pd=9u ps=4.62u pre_layout=0
 * KILL_N: the third input of the 15 other drivers, whose NMOS sits on ground
-xpkilll vdd kill_n vdd vdd sg13_lv_pmos w=22.5u l=0.13u ng=1 ad=7.65p as=7.65p pd=55.2u ps=55.2u
-xnkilll 0 kill_n 0 0 sg13_lv_nmos w=37.5u l=0.13u ng=1 ad=12.75p as=12.75p pd=85.2u ps=85.2u
+xpkilll vdd kill_n vdd vdd sg13_lv_pmos w=18.3u l=0.13u ng=1 ad=3.477p as=6.222p pd=24u ps=46.8u pre_layout=0
+xnkilll 0 kill_n 0 0 sg13_lv_nmos w=17.4u l=0.13u ng=1 ad=3.306p as=5.916p pd=23.1u ps=45u pre_layout=0
+
+* DECODER WIRE
+* Extracted from the drawn row decoder (build/extracted/rowdec.spice), each net's capacitance to
+* all other nets taken to ground. Most of it is to nets that hold still through the access.
+xcwlen wlen 0 cparasitic c=35.7f
+xcplo3_n plo3_n 0 cparasitic c=2.8f
+xcphi3_n phi3_n 0 cparasitic c=2.8f
+xcplo3 plo3 0 cparasitic c=20.5f
+xcphi3 phi3 0 cparasitic c=29.8f
+xckill_n kill_n 0 cparasitic c=39.8f
+xcwl15_n wl15_n 0 cparasitic c=2.6f
+xcwl15d wl15 0 cparasitic c=2.6f
 
 * WORDLINE
 xcwl15 wl15 0 cparasitic c=18f
@@ -150,7 +165,7 @@ xcell15 bl blb wl15 vdd 0 bitcell
 xcbl bl 0 cparasitic c=7f
 xcblb blb 0 cparasitic c=7f
 xprech bl blb pcb_bl pcb_blb eq_n vdd precharge
-xwrite bl blb d pre_n wen wden 0 vdd vdd pcb_bl pcb_blb vdd vdd 0 writedrv
+xwrite bl blb d pre wen wden 0 vdd vdd pcb_bl pcb_blb vdd vdd 0 writedrv
 
 * OTHER ROWS
 * The 15 other cells of the column, as the access devices that the bitlines see, one device of

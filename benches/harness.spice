@@ -12,14 +12,23 @@ vmacro vddm 0 pwl(0 0 1n {vdd*0.05} 2n {vdd*0.10} 3n {vdd*0.15} 4n {vdd*0.20} 5n
 * Trapezoidal integration with KLU: gear at reltol 5e-4 stopped with a time step too small in the
 * supply ramp at sf_cold once the array was extracted, and trap ran through at every corner. Trap
 * took 39% fewer CPU seconds than gear on the energy deck and KLU a further 23%, and neither moved
-* a printed bit; the energy figure moved by 0.6% (doc/notes/convergence.md).
-.options method=trap reltol=5e-4 klu
+* a printed bit; the energy figure moved by 0.6% (doc/notes/convergence.md). With the drawn column
+* slice the first wake stopped with a time step too small at the clock driver, where the whole
+* VDDP domain turns on at once, at 5e-4 and at 3e-4 (doc/notes/convergence.md); reltol 1e-4 runs
+* it through for about 30% more CPU time than 3e-4.
+.options method=trap reltol=1e-4 klu
 
 * MACRO
 xdut CLK CE WE TM_WW A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + vddm 0 kunqcell
+
+* CLOCK PIN LOAD
+* 50 fF stands for the clock's route from the pin to ctrl and sleep, which are not drawn yet.
+* With only their gates on CLK, the macro decks stopped with a time step too small at the clock
+* driver whenever the VDDP logic turned on (doc/notes/convergence.md).
+xcclk CLK 0 cparasitic c=50f
 
 * OUTPUT LOADS
 xl0 l0 Q0 vdd 0 sg13g2_inv_1

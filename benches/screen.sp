@@ -23,6 +23,15 @@ set num_threads=1
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xarray.xr5c3.q) v(xdut.xarray.xr5c9.qb) v(xdut.xarray.xr5c0.q)
 tran 0.5n 182n
 
+* RERUN
+* A run that stops with a time step too small is run once more at reltol 1e-4
+* (doc/notes/convergence.md); a second stop leaves the figures unprinted.
+if time[length(time) - 1] < 181.9e-9
+  echo "Note: the transient stopped early and runs again at reltol 1e-4"
+  option reltol=1e-4
+  tran 0.5n 182n
+end
+
 * SCREEN READS
 * Word 5 bit 3 has a 4L pull-up on q and bit 9 one on qb. Weak-writing 0x0000 over 0xffff must flip
 * bit 3 alone, and 0xffff over 0x0000 bit 9 alone.

@@ -10,9 +10,14 @@ read static noise margin of one bitcell
 vdd vdd 0 {vdd}
 vwl_in wl_in 0 {vdd}
 xwl wl wl_in vdd 0 sg13g2_buf_2
-* bitlines held by an on precharge device
-rbl bl vdd 200
-rblb blb vdd 200
+* BITLINE LEVEL
+* The bitlines float up when the precharge turns off, and the read starts from there: 166 mV above
+* VDD in the access bench at ff_hot, 85 C (schematic periphery, the worst read margin corner).
+* They are held there by an on precharge device.
+.param bl_lift=0.166
+vbl_level bl_level 0 {vdd + bl_lift}
+rbl bl bl_level 200
+rblb blb bl_level 200
 
 x1 bl blb wl vdd 0 bitcell_schematic
 

@@ -16,8 +16,8 @@ weak write screen, four-column slice
 * devices and leaves the bitline load and leakage as they were.
 .subckt column BL BLB WL D PRE EQ_N WEN WDEN WWEN WWEN_N VDD VSS lpu_q=0.26u lpu_qb=0.26u
 xpre BL BLB PCB_BL PCB_BLB EQ_N VDD precharge
-* PRE_N is EQ_N here, and the macro is awake (ISO_N high).
-xdrv BL BLB D EQ_N WEN WDEN WWEN WWEN_N VDD PCB_BL PCB_BLB VDD VDD VSS writedrv
+* The macro is awake (ISO_N high).
+xdrv BL BLB D PRE WEN WDEN WWEN WWEN_N VDD PCB_BL PCB_BLB VDD VDD VSS writedrv
 xdut BL BLB WL VDD VSS bitcell_schematic lpu_q={lpu_q} lpu_qb={lpu_qb}
 xrows_bl0  BL  VSS VSS VSS sg13_lv_nmos w=2.64u l=0.13u ng=1 ad=0.896p as=0.896p pd=10.72u ps=10.72u
 xrows_bl1  BL  VSS VDD VSS sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.784p as=0.784p pd=9.38u ps=9.38u

@@ -46,8 +46,7 @@ xld15   DR15    D15     LAT_G lat_gn VDD VSS ctrl_latch
 
 * READ-DONE LATCH
 * done = CLK & (SAE | done), so a low clock always clears it, even while SAE is still high.
-xdonen  done_n  SAE done clk_b VDD VSS sg13g2_o21ai_1
-xdone   done    done_n  VDD VSS sg13g2_inv_1
+xrdone  done    done_n  SAE clk_b VDD VSS ctrl_done
 
 * ACCESS PHASE
 xacc    acc     clk_b CE_R VDD VSS sg13g2_and2_1
@@ -59,9 +58,10 @@ xwlenn  wlen_n  we_r done_n acc VDD VSS sg13g2_o21ai_1
 * two more stages, so the precharge and the equaliser are off before a wordline rises
 xwlend  wlen_d  wlen_n  VDD VSS sg13g2_buf_1
 xwlen   WLEN    wlen_d  VDD VSS sg13g2_inv_2
-* RWLEN leads WLEN by one buffer, so SAE and the wordline kill come earlier against the data
-* wordline and the read bitline swings less.
-xrwlen  RWLEN   acc rd_n VDD VSS sg13g2_and2_1
+* RWLEN is taken after WLEN's driver, so the replica path can never start ahead of the decoder.
+* When it led WLEN by a buffer, the drawn decoder's load on WLEN let the replica kill the
+* wordline before it reached half supply (doc/notes/replica-tracking.md).
+xrwlen  RWLEN   WLEN rd_n VDD VSS sg13g2_and2_1
 
 * PRECHARGE
 * Precharge and equaliser turn off two stages ahead of WLEN, but come back only after a delay
@@ -104,9 +104,17 @@ xnin    in_n    D       VSS     VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p 
 xpq     Q       store   VDD     VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u
 xnq     Q       store   VSS     VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u
 
-* Keeper, narrow so the input inverter overrides it at once
-xpfb    fb_p    Q       VDD     VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpfben  store   G       fb_p    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnfben  store   G_N     fb_n    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xnfb    fb_n    Q       VSS     VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* KEEPER
+* Clocked, so it never fights the input inverter and can be sized for the critical charge of the
+* cells: with a 0.3 um stack a strike of 5.8 fC flipped store at ss_cold (doc/notes/periphery-strike.md).
+xpfb    fb_p    Q       VDD     VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xpfben  store   G       fb_p    VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xnfben  store   G_N     fb_n    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnfb    fb_n    Q       VSS     VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends ctrl_latch
+
+* READ-DONE LATCH
+.subckt ctrl_done DONE DONE_N SAE CLK_B VDD VSS
+xdonen  DONE_N  SAE DONE CLK_B VDD VSS sg13g2_o21ai_1
+xdone   DONE    DONE_N  VDD VSS sg13g2_inv_1
+.ends ctrl_done

@@ -2,10 +2,25 @@
 
 * CE INPUT AND ALWAYS-ON CE LATCH
 * The latch gate is forced closed while isolated, so CE_R holds 0 through sleep and a CE that
-* rises in the high phase starts no access in that cycle.
+* rises in the high phase starts no access in that cycle. The output is a NOR with ISO, so CE_R
+* is held at 0 while asleep or waking whatever the storage node shows, and its keeper then
+* rewrites ce_s to 1. A strike in sleep cannot start an access at the next wake.
 xceb    ce_b    CE      VDD VSS sg13g2_buf_1
 xlatgi  lat_gi  LAT_G ISO_N VDD VSS sg13g2_and2_1
-xlce    CE_R    ce_b    lat_gi VDD VSS sg13g2_dlhq_1
+xlatgin lat_gin lat_gi  VDD VSS sg13g2_inv_1
+xpcein  ce_p    ce_b    VDD     VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpceen  ce_s    lat_gin ce_p    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xnceen  ce_s    lat_gi  ce_n    VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+xncein  ce_n    ce_b    VSS     VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+xpceoi  ce_o    ISO     VDD     VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpceo   CE_R    ce_s    ce_o    VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnceo   CE_R    ce_s    VSS     VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u
+xnceoi  CE_R    ISO     VSS     VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u
+* keeper, as wide as the input latches' for the same critical charge
+xpcefb  cek_p   CE_R    VDD     VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xpcefe  ce_s    lat_gi  cek_p   VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xncefe  ce_s    lat_gin cek_n   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xncefb  cek_n   CE_R    VSS     VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * SLEEP STATE
 * Set once the latched CE is low and the wordline path is off; CE high resets it at once, in

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed twice before and during the first cut, and once more when it moved to a
 low-leakage cell and a sleeping periphery. Each finding below was shown by a concrete case worked
 through the plan. The first review gave R1 to R10, the second S1 to S3, and the review of the
-standby and energy change R11 to R15. R16 was found in the first cut's waveforms.
-The table keeps the failing case, its severity, what was done about it, and the bench or run that
-covers it. Rows still open would also be listed in ``signoff/pending``, which is empty.
+standby and energy change R11 to R15. R16 was found in the first cut's waveforms. The review of
+the whole specification built and of the plan to draw the periphery gave R17 to R24 and the minor
+points M1 to M5. The table keeps the failing case, its severity, what was done about it, and the
+bench or run that covers it. R21 and M2 to M5 belong to the assembled macro, which is not drawn
+yet; they stay open until it is, and no row of the specification waits on them.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +182,102 @@ covers it. Rows still open would also be listed in ``signoff/pending``, which is
      - Q is driven by a static inverter from a latch on VDD, and the capture stacks write the latch
        node, not Q (``doc/notes/sense-output-latch.md``).
      - ``access`` prints ``q_excursion_mv`` between reads beside ``access_ns``.
+   * - R17
+     - The sense amplifier's Q hold latch (0.15 um devices) flipped at 3.1 fC at ss, 1.08 V,
+       -40 C, a third of the cells' 10.5 fC; the input latches of ctrl flipped at about 6 fC.
+     - serious
+     - The hold latch's forward and feedback PMOS are 1 um (still 0.26 um long for standby), its
+       NMOS 0.5 um, and the capture PMOS 3 um so that Q keeps its 0.4 ns budget. The input
+       latches' clocked keeper is 1.3/0.5 um. The lowest nominal figures are 14.8 fC for the hold
+       latch (extracted, fs_hot) and 12.4 fC for the input latches (ss_cold)
+       (``doc/notes/periphery-strike.md``).
+     - ``strike`` at every corner (rows ``strike_qhold``, ``strike_qhold_asleep``,
+       ``strike_input``), and the planted keeper fault caught by ``strike_input``.
+   * - R18
+     - The precharge and the sense amplifier's kick-back lift the floating bitlines about 150 mV
+       above VDD at the start of every read, while the read-margin bench held them at VDD.
+     - minor
+     - ``access`` prints ``bitline_above_vdd_mv``, the highest bitline above VDD in the first
+       5 ns of each read. It gave 166 mV at ff_hot, 85 C (schematic periphery), and the
+       read-margin bench now holds its bitlines at VDD + 166 mV at every corner.
+     - ``access`` and the ``read_snm`` rows.
+   * - R19
+     - After a sleep a write whose CE rose 2.8 ns before the edge was made in full, though the
+       README said that no access starts inside t_wake.
+     - minor
+     - The README and the datasheet say that such an access may or may not be made, as the model
+       treats it. A sweep of CE against the edge put the boundary between 2.5 and 3.0 ns at
+       ss_cold and between 2.0 and 2.5 ns at ff_hot, and no other word moved
+       (``doc/notes/ce-inside-wake.md``).
+     - ``scripts/ce_sweep.tcl``, run once outside CI.
+   * - R20
+     - The kit CE latch, closed through sleep, flipped at 9.8 fC; a CE_R set by a strike would
+       start an access at the next wake with input latches that powered up at random. The
+       read-done latch was in no bench.
+     - serious
+     - The CE latch is our own: a clocked input, a keeper, and a NOR with ISO on its output, so
+       CE_R is 0 whenever the macro is asleep or waking. The read-done latch is its own
+       subcircuit in ctrl, so the strike bench holds it in its state between SAE and the falling
+       edge of CLK.
+     - ``strike`` (rows ``strike_ce_asleep``, ``strike_ce_awake``, ``strike_read_done``) and
+       ``wake``.
+   * - R21
+     - A drawn VDDP rail from the header to the SAE driver adds about 40 mV of droop that no row
+       sees while the blocks are joined by the schematic top level.
+     - serious
+     - Open until the macro is assembled: its own configuration, extracted with resistance, holds
+       the droop at the SAE driver and the far row.
+     - the assembled macro's configuration (not built yet).
+   * - R22
+     - The whole run left about 10 CPU minutes for the drawn periphery, its dummies and the new
+       benches.
+     - serious
+     - The write driver's precharge gate is one complex gate a bitline in place of three NAND2
+       (128 devices fewer in the macro), the timer's 24 RWL load dummies are 2 devices and its two
+       predecode dummy pairs one, and the strike bench bisects inside one run a latch kind and
+       corner. The harness's reltol went from 5e-4 to 3e-4 for the first wake (about 12%), and
+       every new bench and configuration has its CPU minutes in the README.
+     - The README's CPU table from the CI run.
+   * - R23
+     - The drawn bitlines and the larger latches leave no room under the plan's 3.6 pJ.
+     - serious
+     - The bitlines end in one band at the array's edge, the latches were hardened by restoring
+       current, and the write driver's precharge logic switches fewer gates.
+     - ``energy`` at tt on the drawn column slice, row drivers and timer, and the split in
+       ``doc/notes/energy-per-access.md``.
+   * - R24
+     - A strike bar of 8 fC over 30 seeds would let a latch be weaker than every cell.
+     - serious
+     - Every storage node of the periphery is held to the cells' lowest figure, 10.5 fC, nominal
+       at every corner, and each latch's weakest corner ran 30 seeds once: the lowest was 11.2 fC
+       (input latch, ss_cold) (``doc/notes/periphery-strike.md``).
+     - ``strike`` rows at every corner.
+   * - M1
+     - The read-margin bench held its bitlines at VDD, and the read margin is worst at ff_hot,
+       where the access bench does not run.
+     - minor
+     - As R18, with the level taken from an access run at ff_hot.
+     - ``read_snm`` rows.
+   * - M2
+     - With the macro inside the stock flow, the sequencer's paths end at its pins and no
+       timing view times them.
+     - minor
+     - Open: an interface Liberty generated from the model's parameters, with the assembly.
+     - the flow bench (not built yet).
+   * - M3
+     - Metal4 left free over the array couples about 18 mV into a floating bitline.
+     - minor
+     - Open: the LEF obstructs Metal1 to Metal4 over the macro.
+     - the assembled macro's lef check (not built yet).
+   * - M4
+     - The D latches sit in ctrl while the D pins sit under the columns, so 32 straps cross the
+       periphery.
+     - minor
+     - Kept in ctrl for now, where the input latches share one latch gate and its timing
+       (``doc/notes/latch-opening.md``); the assembly decides the straps.
+     - none yet.
+   * - M5
+     - The kit-rule script checks wide-metal spacing only on the array, where no line is wide.
+     - minor
+     - Open: it runs on the assembled macro.
+     - the assembled macro's kit-rule rows (not built yet).

@@ -101,14 +101,15 @@ proc write_top {path name array} {
     puts $out "* Precharge on VDD, sense amplifier and write driver on vddp with their VDD parts isolated."
     for {set c 0} {$c < $columns} {incr c} {
         puts $out "xpre$c bl$c blb$c pcb_bl$c pcb_blb$c eq_n VDD precharge"
-        puts $out "xwd$c bl$c blb$c dr$c pre_n wen wden wwen wwen_n iso_n pcb_bl$c pcb_blb$c vddp VDD VSS writedrv"
+        puts $out "xwd$c bl$c blb$c dr$c pre wen wden wwen wwen_n iso_n pcb_bl$c pcb_blb$c vddp VDD VSS writedrv"
         puts $out "xsa$c bl$c blb$c sae siso saeq saeq_n Q$c vddp VDD VSS senseamp"
     }
     puts $out "xprer rbl rblb rpre_n rpre_n rpre_n VDD precharge"
 
     puts $out "\n* WIRE LOADS"
-    puts $out "* Control lines run the width of the 16 columns, and iso the height of the rows."
-    foreach net {pre_n eq_n wen wden wwen wwen_n sae siso saeq saeq_n iso_n iso rpre_n} {
+    puts $out "* The drawn column slices and row drivers carry their own control lines. RPRE_N runs from the"
+    puts $out "* sleep block to the replica column's precharge, which no drawn block holds yet."
+    foreach net {rpre_n} {
         puts $out "xc$net $net VSS cparasitic c=$wire_cap"
     }
     puts $out ".ends $name"

@@ -2,6 +2,7 @@
 # Types out the pin stimulus of the whole-macro benches as PWL sources behind kit buffers.
 #
 # usage: tclsh scripts/gen_stimulus.tcl ?OUTPUT_DIR?   (default benches/stim)
+#        tclsh scripts/gen_stimulus.tcl OUTPUT_DIR NAME CHANGE PROGRAM   (that program only)
 # A cycle is 20 ns: CLK low for 10 ns, then high for 10 ns. The first cycle starts at 40 ns, after
 # the supply ramp. Inputs for a cycle change `change` after the previous rising edge of CLK.
 
@@ -65,6 +66,13 @@ dict set programs leakage_high [list 11e-9 $high]
 dict set programs wake [list 11e-9 [list I {W 3 0x5a5a} {W 7 0xa5a5} {W 12 0xa5a5} {R 3} \
     {S -repeat 255} I {R 12 -change 1e-9} {W 12 0x5a5a} {R 12} \
     {S -repeat 255} [list R 7 -change [expr {$period - $t_wake}]] {W 7 0x5a5a} {R 7} I]]
+
+# A program from the command line replaces the committed ones, for sweeps outside CI.
+if {[llength $argv] == 4} {
+    set programs [dict create [lindex $argv 1] [lrange $argv 2 3]]
+} elseif {[llength $argv] > 1} {
+    error "usage: gen_stimulus.tcl ?OUTPUT_DIR? ?NAME CHANGE PROGRAM?"
+}
 
 # PIN LEVELS OF ONE CYCLE
 proc levels {cycle previous} {
@@ -184,9 +192,12 @@ foreach {name program} $programs {
         puts $file "+ )"
     }
     puts $file ""
+    # The clock driver is a _8: behind a _4 the macro decks stopped with a time step too small at
+    # the driver's inner node whenever the VDDP logic loading CLK switched at once
+    # (doc/notes/convergence.md).
     puts $file "* DRIVERS"
     foreach pin $pins {
-        set buffer [expr {$pin eq "clk" ? "sg13g2_buf_4" : "sg13g2_buf_2"}]
+        set buffer [expr {$pin eq "clk" ? "sg13g2_buf_8" : "sg13g2_buf_2"}]
         puts $file "xb_$pin [string toupper $pin] s_$pin vdd 0 $buffer"
     }
     close $file

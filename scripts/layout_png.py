@@ -9,6 +9,8 @@ LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/kl
 VIEWS = [
     ("build/layout/bitcell.gds", "doc/layout-bitcell.png", 600, 600, True),
     ("build/layout/array.gds", "doc/layout-array.png", 640, 760, False),
+    ("build/layout/rowdec.gds", "doc/layout-rowdriver.png", 320, 1000, False),
+    ("build/layout/column.gds", "doc/layout-column.png", 160, 1100, False),
 ]
 
 

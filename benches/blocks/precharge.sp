@@ -23,9 +23,10 @@ xbuf_data D    d_in     VDD 0 sg13g2_buf_2
 xwire_eq  EQ_N 0 cparasitic c=10f
 
 * COLUMN
-* PRE_N is EQ_N here, and the column is awake (ISO_N high).
+* PRE follows EQ_N, and the column is awake (ISO_N high).
 xpre BL BLB PCB_BL PCB_BLB EQ_N VDD precharge
-xdrv BL BLB D EQ_N WEN WEN 0 VDD VDD PCB_BL PCB_BLB VDD VDD 0 writedrv
+xpre_eq PRE EQ_N VDD 0 sg13g2_inv_1
+xdrv BL BLB D PRE WEN WEN 0 VDD VDD PCB_BL PCB_BLB VDD VDD 0 writedrv
 xrow0  BL BLB 0 VDD 0 bitcell
 xrow1  BL BLB 0 VDD 0 bitcell
 xrow2  BL BLB 0 VDD 0 bitcell

@@ -27,10 +27,11 @@ xwl_drv   WL   WL_N     VDD 0 sg13g2_inv_4
 xwire_wl  WL 0 cparasitic c=10f
 
 * COLUMN
-* The cell under test starts at q=1 and is written to 0. PRE_N is EQ_N here, and the column is
+* The cell under test starts at q=1 and is written to 0. PRE follows EQ_N, and the column is
 * awake (ISO_N high).
 xpre BL BLB PCB_BL PCB_BLB EQ_N VDD precharge
-xdrv BL BLB D EQ_N WEN WEN 0 VDD VDD PCB_BL PCB_BLB VDD VDD 0 writedrv
+xpre_eq PRE EQ_N VDD 0 sg13g2_inv_1
+xdrv BL BLB D PRE WEN WEN 0 VDD VDD PCB_BL PCB_BLB VDD VDD 0 writedrv
 xdut   BL BLB WL VDD 0 bitcell
 xrow1  BL BLB 0 VDD 0 bitcell
 xrow2  BL BLB 0 VDD 0 bitcell

@@ -13,9 +13,11 @@ hold the wordline for the high phase of CLK. Q changes only on a read and holds 
 the next one. While CE is low the periphery sleeps behind a PMOS header and the array keeps its
 data on the always-on supply.
 
-Every block is a hand-written SPICE subcircuit in `cells/`. The bitcell, its replica and the array
-are also drawn in Magic by the Tcl scripts in `layout/`, and the macro benches simulate the
-extracted array. The array netlist, the top level and the bench stimuli are regular netlists
+Every block is a hand-written SPICE subcircuit in `cells/`. The bitcell, its replica, the array,
+the column slice (precharge with the equaliser, sense amplifier, write driver), the row decoder
+and the replica timer are also drawn in Magic by the Tcl scripts in `layout/`, and the macro
+benches simulate their extractions. ctrl and sleep are still schematics, and the drawn blocks are
+not yet assembled into one layout. The array netlist, the top level and the bench stimuli are regular netlists
 typed out by `scripts/gen_netlists.tcl` and `scripts/gen_stimulus.tcl`, committed beside their
 outputs.
 
@@ -33,7 +35,7 @@ outputs.
   |   |  |   |    |  +----------+
  +v---v--v---v----v---+               |
  | ctrl               |--WDEN,WWEN--->| writedrv x16 |<--+
- | input latches,     |--PRE_N------->| precharge x17|   |
+ | input latches,     |--PRE--------->| precharge x17|   |
  | phase logic,       |               +------+-------+   |
  | read-done latch    |                      |           |
  +--+------------+----+                      | BL/BLB[15:0], RBL
@@ -55,13 +57,13 @@ outputs.
 | bitcell | cells/bitcell.spice | 6T cell: 0.8/0.26 um pull-ups, 0.5/0.13 um pull-downs, 0.33/0.13 um access devices; drawn in layout/bitcell.tcl, 3.6 by 3.6 um |
 | replica | cells/replica.spice | the bitcell with its q side strapped, so q always holds 0 |
 | array | cells/array.spice | 256 bitcells and a replica column of 16 loads and 4 cells on RWL (generated); drawn in layout/array.tcl |
-| rowdec | cells/rowdec.spice | two 2-to-4 predecoders gated by WLEN, 16 NAND3 and inverter wordline drivers with KILL_N, a clamp on each wordline |
-| precharge | cells/precharge.spice | a 1.5/0.26 um precharge PMOS on each bitline with its own gate, and an equaliser, on VDD |
-| writedrv | cells/writedrv.spice | per-bitline precharge gates with their isolation to VDD, NMOS write pull-downs, the switched weak leg |
-| senseamp | cells/senseamp.spice | latch-type amplifier with PMOS isolation on VDDP, a static Q latch and Q inverter on VDD |
-| timer | cells/timer.spice | RWL driver matched to a wordline path, RBL detector, SAE driver, wordline kill, Q-capture enables |
-| ctrl | cells/ctrl.spice | 22 input latches for A, D, WE and TM_WW on one shared gate pair, access phase logic, read-done latch, enable buffers |
-| sleep | cells/sleep.spice | always-on CE latch, set-reset sleep state, 80 um header with 4 pF of decoupling, VDDP-ready detector, isolation gates |
+| rowdec | cells/rowdec.spice | two 2-to-4 predecoders gated by WLEN, 16 NAND3 and inverter wordline drivers with KILL_N, a clamp on each wordline; drawn in layout/rowdec.tcl at the 3.6 um row pitch |
+| precharge | cells/precharge.spice | a 1.5/0.26 um precharge PMOS on each bitline with its own gate, and an equaliser, on VDD; drawn in layout/precharge.tcl |
+| writedrv | cells/writedrv.spice | one precharge gate per bitline on VDD, held off by ISO_N, NMOS write pull-downs, the switched weak leg; drawn in layout/writedrv.tcl |
+| senseamp | cells/senseamp.spice | latch-type amplifier with PMOS isolation on VDDP, a static Q latch and Q inverter on VDD; drawn in layout/senseamp.tcl, the latch pair mirrored with dummy gates |
+| timer | cells/timer.spice | RWL driver (the row decoder's own driver cell) with wire matched to a wordline path, RBL detector, SAE driver, wordline kill, Q-capture enables; drawn in layout/timer.tcl |
+| ctrl | cells/ctrl.spice | 22 input latches for A, D, WE and TM_WW on one shared gate pair, access phase logic, read-done latch, enable buffers; RWLEN follows WLEN |
+| sleep | cells/sleep.spice | always-on CE latch held at 0 while ISO is high, set-reset sleep state, 80 um header with 4 pF of decoupling, VDDP-ready detector, isolation gates |
 | kunqcell | cells/kunqcell.spice | the top level (generated) |
 
 The weak leg screens by a current ratio. In a weak write the wordline is fully driven and the
@@ -156,8 +158,9 @@ off (`doc/notes/latch-opening.md`), and may change anywhere outside the setup an
 Standby is CE low at a rising edge of CLK, with the clock then stopped in either phase. The
 macro enters sleep once the latched CE is low and the wordline path is off, and wakes at once when
 CE rises, in either phase. A clock stopped high inside an access (CE high at its rising edge)
-holds that access, wordline and all, until the falling edge, as with any synchronous memory. A CE
-that rises less than t_wake before an edge starts no access at that edge.
+holds that access, wordline and all, until the falling edge, as with any synchronous memory. An
+access whose CE rose less than t_wake before its edge may or may not be made, so its word is
+unknown, as the model treats it (`doc/notes/ce-inside-wake.md`).
 
 ## Run time
 
@@ -184,6 +187,7 @@ close to the CPU time.
 | model | 5 | 8.4 | 1.7 min (block decks 0.4, macro run 1.3) |
 | setup, hold | 2 each | 4.6, 4.3 | 2.2 min |
 | leakage, leakage_high | 1 each | 3.6, 3.5 | |
+| strike | 35 | 3.5 | 6.0 s; user time of `signoff sim` at the five corners, not yet from a CI run |
 | access | 2 | 2.9 | |
 | screen, energy | 1 each | 1.6, 1.3 | |
 | flow | 1 | 1.3 | the stock flow from RTL, and timing at two corners |

@@ -115,6 +115,8 @@ The mode is set by the inputs at the rising edge of CLK.
   opens, the wordlines are clamped and the precharge is switched off, so the bitlines float. CE
   rising starts the wake at once, in either phase of CLK. A clock stopped high inside an access
   holds that access, wordline and all, until the falling edge, as with any synchronous memory.
+  An access whose CE rose less than t_wake before its edge may or may not be made: a read may
+  return the word or not, and a write may leave the word old, new or unknown.
 
 ## Power
 

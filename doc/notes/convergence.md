@@ -34,3 +34,31 @@ Two benches stopped in ngspice rather than on a circuit fault.
   - Raising the iteration limit per time point (itl4 20 or 40) left the 300 ns function copy at
     exactly the same 7,556 iterations and 275 rejected points, so the rejections are set by the
     truncation error, not by failed Newton steps.
+- access, after the column slice, the row drivers and the timer were drawn: at ss_cold, -40 C
+  the run stopped with a time step too small at 62.8 to 63.1 ns, in the first wake with VDDP near
+  0.49 V, at the harness's clock buffer, the same place as the function runs above. It ran
+  through with the earlier write driver (three NAND2 a bitline), and stopped again with the new
+  one-gate precharge logic on the schematic periphery and on the extracted blocks. Gear at 1e-3
+  ran through at -40 C and stopped at 85 C (66.6 ns). A clocked keeper of the input latches set
+  back to 0.3 um and rshunt 1e12 both stopped at 62.8 ns. On 75 ns copies of the -40 C deck,
+  trap at 3e-4, gear at 5e-4 and trap at 5e-4 with an absolute current tolerance of 0.1 nA (the
+  default is 1 pA) all ran through, and trap at 4e-4 stopped. With abstol 1e-10 the function
+  deck at ss_cold then stopped at 63.2 ns in the same way, so the tolerance only moved the point
+  of failure. A dump at 62.7 ns showed VDDP at 0.49 V, about the threshold at ss and -40 C, with
+  ctrl's clock inverters and every other gate on VDDP starting to conduct at once (clk_n had been
+  pulled 0.12 V below ground while its PMOS was off). Trap at 3e-4 ran the function deck at
+  ss_cold through that point, but the screen deck at tt stopped at 92.9 ns, in a weak write, at
+  the same clock-buffer node. With a kit buf_8 as the clock driver in place of the buf_4 the
+  screen deck ran through at 3e-4, and the function deck at sf_cold stopped at 65.3 ns, now at the
+  buf_8's inner node. Gear at 5e-4 stopped at sf_cold too (64.7 ns), and trap at 3e-4 without KLU
+  passed all four cases at 36% more CPU time than with KLU. A rerun inside the deck after a stop
+  does not help, because signoff refuses a log with a stopped transient in it. The harness now
+  uses trap at reltol 1e-4 with KLU and the buf_8 clock driver, as the wake deck always did: the
+  energy deck at tt took 266 CPU seconds against 205 at 3e-4 and gave 4.116 against 4.120 pJ.
+  The access deck at ss_cold, -40 C then stopped at 66.1 ns at 1e-4 as well. With 50 fF on the
+  clock pin, about the route from the pin to ctrl and sleep in the assembled macro, the seven
+  cases that had stopped (access at -40 and 85 C, function at ss_cold and sf_cold, screen, energy)
+  all ran through their first 80 to 100 ns at 1e-4; at 3e-4 the access deck at 85 C still stopped
+  and at 5e-4 three of them did. The harness now has the buf_8 driver, 50 fF on CLK and reltol
+  1e-4. A stop of this kind has moved with every netlist change so far, so this is the setting
+  that passed every case we tried, not a proof that none can stop.
