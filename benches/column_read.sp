@@ -23,7 +23,11 @@ vdd vdd 0 {vdd}
 vclk clk_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 vwe we_in 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
 vd d_in 0 0
-xbclk clk clk_in vdd 0 sg13g2_buf_4
+* The clock driver is a _8 with 50 fF on its output, as in the macro decks' harness: behind a
+* bare _4, two seeds at tt stopped with a time step too small at its inner node at 65 ns
+* (doc/notes/convergence.md).
+xbclk clk clk_in vdd 0 sg13g2_buf_8
+xcclk clk 0 cparasitic c=50f
 xbwe we we_in vdd 0 sg13g2_buf_2
 xbd d d_in vdd 0 sg13g2_buf_2
 

@@ -62,3 +62,7 @@ Two benches stopped in ngspice rather than on a circuit fault.
   and at 5e-4 three of them did. The harness now has the buf_8 driver, 50 fF on CLK and reltol
   1e-4. A stop of this kind has moved with every netlist change so far, so this is the setting
   that passed every case we tried, not a proof that none can stop.
+- column_read, in the CI run of commit 378619b: mismatch seeds 27 and 30 at tt stopped with a
+  time step too small at 65 ns, at the deck's own clock buffer (xbclk, a kit buf_4), with trap at
+  1e-4. The deck now drives its clock as the macro harness does, through a buf_8 with 50 fF on
+  the pin; both seeds then ran through, with 4 bits and splits of 651 and 621 mV.

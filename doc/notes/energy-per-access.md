@@ -1,9 +1,10 @@
 # Energy per access
 
-The energy row is met after the standby change: 3.87 pJ at tt (write 3.18 pJ, read 4.56 pJ)
-against the specification's 4 pJ, in the whole CI run of commit 8901e49, on the schematic
-periphery with the extracted array (section Attempt 4). The plan's budget was 3.6 pJ, so the
-result is 3% under the limit rather than 10%. The split below was taken with gear integration
+The energy row is met on the drawn periphery: 3.82 pJ at tt (write 2.90 pJ, read 4.75 pJ)
+against the specification's 4 pJ, from the energy bench through `signoff sim` on the extracted
+column slice, row decoder, timer and array, with ctrl and sleep as schematics (section Attempt 5).
+The plan's budget on the drawn periphery is 3.6 pJ, and it is not met. The landed schematic
+periphery gave 3.45 pJ. The split below was taken with gear integration
 (3.79 pJ); the macro decks now use trapezoidal integration (doc/notes/convergence.md), which
 reads 0.6% higher than gear at a tight tolerance. The sections below keep the first cut's history.
 
@@ -117,3 +118,51 @@ The energy bench at tt through `signoff sim`, extracted array, gave 3.42 pJ (wri
 4.10 pJ) against 3.83 pJ (write 3.09 pJ, read 4.56 pJ) before, now under the plan's 3.6 pJ. The
 setup and hold benches still read 64 of 64 bits at ss_cold and ff_hot, and the screen bench 32 of
 32 at tt.
+
+## Attempt 5: the drawn periphery
+
+Several changes came together, each measured with the energy bench at tt through `signoff sim`.
+
+- The write driver's precharge gate became one complex gate a bitline on VDD in place of three
+  NAND2 (24 devices fewer a column). On the schematic periphery the energy fell from 3.45 to
+  3.26 pJ.
+- The latches were hardened for the strike bar (doc/notes/periphery-strike.md). On the schematic
+  periphery with the old write driver that alone gave 3.60 pJ, most of it in reads, where all 16
+  wider hold latches toggle.
+- With the column slice, the row decoder and the timer drawn and extracted, the figure rose to
+  4.11 pJ (read 5.21 pJ). The write driver's two PCB lines crossed the sense amplifier's opening
+  on Metal4 and carried 14.1 and 12.7 fF each, and both switch in every access in all 16 columns.
+  The complex gates now sit right under the precharge, and the lines carry 3.7 and 2.3 fF
+  (doc/notes/precharge-gate-wire.md): 3.84 pJ.
+- The replica timer was made to track the drawn decoder (doc/notes/replica-tracking.md). The
+  split at SAE doubled, and the energy moved by less than 0.01 pJ, because the kill still ends
+  the wordline about 30 ps after SAE.
+- The harness's tolerance and clock pin load changed for convergence (doc/notes/convergence.md):
+  3.82 pJ.
+
+The split below comes from `scripts/energy_split.tcl`, a copy of the energy run with every block's
+VDD and VDDP behind its own 0 V source, run once at tt on the final netlist (Sparse solver, which
+the copy needs). Figures are pC a cycle at 1.2 V.
+
+| Block | Write | Read |
+|---|---|---|
+| ctrl (schematic) | 1.315 | 0.585 |
+| rowdec (extracted) | 0.207 | 0.229 |
+| timer (extracted) | 0.017 | 0.812 |
+| array (extracted) | 0.207 | -0.061 |
+| precharge x17 (extracted) | 0.200 | 1.064 |
+| writedrv x16 (extracted) | 0.399 | 0.376 |
+| senseamp x16 (extracted) | 0.059 | 0.693 |
+| sleep with the header (schematic) | 0.010 | 0.256 |
+| macro | 2.415 | 3.954 |
+
+The read is where the budget goes. The precharge restores the low bitlines (1.06 pC), the timer
+drives SAE and the replica column (0.81 pC), and the sense amplifiers with their hold latches
+take 0.69 pC. The array's small negative share in a read is its bitlines handing charge back
+through the access devices while the precharge pays for it. The write is dominated by ctrl,
+where the 22 input latches and their wider keepers switch with the new data.
+
+Not tried yet: a smaller read swing, with the kill ending the wordline closer to SAE, and the
+SAE wire and driver once the macro is assembled. The row stays met at 3.82 pJ; the 3.6 pJ budget
+of the plan is not.
+
