@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all sim test tcltest signoff blocks crossings layout plots sequencer flow flow-timing model-params clean
+.PHONY: all sim test tcltest signoff blocks crossings layout layout-clean plots sequencer flow flow-timing model-params clean
 
 # The generated netlists and stimuli are committed, and rebuilt here from their scripts.
 all: layout
@@ -38,7 +38,12 @@ DRAWN := bitcell array precharge senseamp writedrv column rowdec timer
 LAYOUT_EXTRA_bitcell := replica.gds
 LAYOUT_EXTRA_array := array_flat.mag
 
-layout: $(addprefix layout-,$(DRAWN))
+# A whole build starts from an empty folder: the scripts load the views they find, so a view left
+# by an earlier run would be painted over, and a planted layout fault drawn on top of it would hide.
+layout: layout-clean $(addprefix layout-,$(DRAWN))
+
+layout-clean:
+	@rm -rf build/layout
 
 layout-array: layout-bitcell
 layout-writedrv: layout-senseamp
@@ -47,7 +52,7 @@ layout-timer: layout-rowdec
 
 layout-%:
 	@mkdir -p build/layout
-	@cd build/layout && rm -f $*.gds $*.log $(LAYOUT_EXTRA_$*)
+	@cd build/layout && rm -f $*.gds $*.mag $*.log $(LAYOUT_EXTRA_$*)
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@cd build/layout && for file in $*.gds $(LAYOUT_EXTRA_$*); do \
 	    test -s $$file || { echo "layout: $$file was not written, see build/layout/$*.log"; exit 1; }; \

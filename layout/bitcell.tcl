@@ -10,25 +10,6 @@ set height 3.6
 source [file join [file dirname [info script]] draw.tcl]
 
 # DEVICES
-# The kit's generators draw each device at the origin of a cell of its own, without gate contacts
-# or vias, so that the cell's own poly and Metal1 do the wiring. Each device is placed and then
-# flattened into the cell, because the shared source contacts overlap, which Magic refuses
-# between subcells.
-proc device {name type w l} {
-    load $name -silent
-    set parameters [dict merge [sg13g2::${type}_defaults] \
-        [dict create w $w l $l topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-    set parameters [sg13g2::${type}_check $parameters]
-    sg13g2::${type}_draw $parameters
-    save $name
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    flatten -doinplace $name
-}
-
 device cell_pd sg13_lv_nmos 0.5 0.13
 device cell_pg sg13_lv_nmos 0.33 0.13
 device cell_pu sg13_lv_pmos 0.8 0.26

@@ -18,3 +18,28 @@ proc port_label {type text x1 y1 x2 y2} {
     label $text c $type
     port make
 }
+
+# DEVICES
+# The kit's generators draw each device at the origin of a cell of its own, without gate contacts
+# or vias, so that the block's own poly and Metal1 do the wiring. A device is placed and then
+# flattened into the block, because shared source contacts overlap, which Magic refuses between
+# subcells. Extra generator parameters (nf) follow the size.
+proc generate {cell type w l args} {
+    load $cell -silent
+    set parameters [dict merge [sg13g2::${type}_defaults] \
+        [dict create w $w l $l {*}$args topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
+    set parameters [sg13g2::${type}_check $parameters]
+    sg13g2::${type}_draw $parameters
+    save $cell
+}
+
+proc device {name type w l} {
+    generate $name $type $w $l
+}
+
+proc place {cell name x y} {
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    flatten -doinplace $name
+}
+

@@ -13,22 +13,6 @@ source [file join [file dirname [info script]] draw.tcl]
 file delete -force precharge.mag precharge_pre.mag precharge_eq.mag
 
 # DEVICES
-# Drawn at the origin of a cell of their own and flattened in place, as in the bitcell.
-proc device {name type w l} {
-    load $name -silent
-    set parameters [dict merge [sg13g2::${type}_defaults] \
-        [dict create w $w l $l topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-    set parameters [sg13g2::${type}_check $parameters]
-    sg13g2::${type}_draw $parameters
-    save $name
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    flatten -doinplace $name
-}
-
 device precharge_pre sg13_lv_pmos 1.5 0.26
 device precharge_eq sg13_lv_pmos 0.8 0.26
 

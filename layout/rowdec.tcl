@@ -38,17 +38,7 @@ proc new_cell {name} {
 # the row, as in the bitcell.
 proc device {name type w l fingers} {
     new_cell $name
-    set parameters [dict merge [sg13g2::${type}_defaults] \
-        [dict create w $w l $l nf $fingers topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-    set parameters [sg13g2::${type}_check $parameters]
-    sg13g2::${type}_draw $parameters
-    save $name
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    flatten -doinplace $name
+    generate $name $type $w $l nf $fingers
 }
 
 set wn [expr {$yn1 - $yn0}]

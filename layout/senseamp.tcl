@@ -18,12 +18,7 @@ foreach view [glob -nocomplain senseamp.mag senseamp_*.mag] { file delete -force
 proc fet {name type w l x y} {
     set cell senseamp_[string index $type 8]_[string map {. p} $w]_[string map {. p} $l]
     if {[lsearch [cellname list allcells] $cell] < 0} {
-        load $cell -silent
-        set parameters [dict merge [sg13g2::${type}_defaults] \
-            [dict create w $w l $l topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-        set parameters [sg13g2::${type}_check $parameters]
-        sg13g2::${type}_draw $parameters
-        save $cell
+        generate $cell $type $w $l
         load senseamp
     }
     getcell $cell child 0 0 parent ${x}um ${y}um

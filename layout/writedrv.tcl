@@ -44,12 +44,7 @@ proc ty {y} { global sy oy; return [expr {$oy + $sy * $y}] }
 proc fet {name type w l x y} {
     set cell writedrv_[string index $type 8]_[string map {. p} $w]_[string map {. p} $l]
     if {[lsearch [cellname list allcells] $cell] < 0} {
-        load $cell -silent
-        set parameters [dict merge [sg13g2::${type}_defaults] \
-            [dict create w $w l $l topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-        set parameters [sg13g2::${type}_check $parameters]
-        sg13g2::${type}_draw $parameters
-        save $cell
+        generate $cell $type $w $l
         load writedrv
     }
     getcell $cell child 0 0 parent [tx $x]um [ty $y]um

@@ -74,60 +74,67 @@ A healthy cell holds its node, and a cell whose pull-up is four times too long f
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 85fdb83 on
-2026-12-25 (8 cores), and are those of the datasheet (`doc/datasheet.md`). The periphery is the
-schematic with its estimated wire loads; the array (and, for qcrit, the cell) is the netlist
-extracted from the drawn layout, as signoff simulates every block listed with its layout. The last
-line was `SIGNOFF PASS` for each of the three configurations: the bitcell, the array and kunqcell.
-
-`signoff run signoff/kunqcell.toml --release` was run once, on a clean clone of commit 85fdb83
-after `make all`, and its last line was:
-
-```
-SIGNOFF PASS kunqcell: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 06f677d on
+2026-12-26 (8 cores), the first with the column slice, the row decoder and the timer drawn. Every
+macro bench simulates the extracted array, column slices, row decoder and timer, with ctrl and
+sleep as schematics ("drawn periphery" below). kunqcell, the bitcell and each drawn block's own
+configuration ended in `SIGNOFF PASS`; the array's ended in `SIGNOFF FAIL`, because its planted
+strap fault was drawn over a view left from the main build and passed lvs. The layout target now
+starts from an empty folder, and a whole `signoff run signoff/array.toml` after that change ended
+in `SIGNOFF PASS` with the fault caught; `.ci/run` was not run again on that commit.
 
 | Row | Limit | Result | Where the worst was | Source |
 |---|---|---|---|---|
-| function_tt | 512 bits | 512, one wordline pulse a read | tt | schematic periphery, extracted array |
-| function | 512 bits | 512 at every corner, one wordline pulse a read | all five corners | schematic periphery, extracted array |
-| access_time | at most 5 ns | 1.582 ns (1.567 ns at -40 C) | ss_cold, 85 C | schematic periphery, extracted array |
-| read_mismatch | 4 bits | 4 in every one of 30 seeds; split at SAE at least 146 mV | all five corners | column slice, extracted cells |
-| read_snm | at least 50 mV | 174.1 mV, mean minus 3 sigma of 200 | ff_hot, 1.08 V | schematic cell |
+| function_tt | 512 bits | 512, one wordline pulse a read | tt | drawn periphery |
+| function | 512 bits | 512 at every corner, one wordline pulse a read | all five corners | drawn periphery |
+| access_time | at most 5 ns | 2.459 ns (2.445 ns at 85 C) | ss_cold, -40 C | drawn periphery |
+| read_mismatch | 4 bits | 4 in every one of 30 seeds; split at SAE at least 451 mV | all five corners | column slice of extracted blocks and cells, decoder path copied with its extracted wire |
+| read_snm | at least 50 mV | 168.9 mV, mean minus 3 sigma of 200, bitlines 166 mV above VDD | ff_hot, 1.08 V | schematic cell |
 | read_snm_1v0 (stretch) | at least 50 mV | 165.3 mV | fs_hot, 1.0 V | schematic cell |
 | qcrit_n | at least 5 fC | 10.5 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 10 | extracted cell |
 | qcrit_p | at least 5 fC | 17.2 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 61 | extracted cell |
 | qcrit_n_8fc, qcrit_p_8fc (stretch) | at least 8 fC | 10.5 fC, 17.2 fC | fs_hot | extracted cell |
-| weak_write_keep | 1 | 1 in every one of 100 seeds; healthy node at least 959 mV | all five corners | schematic defect cell, column slice |
-| weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic defect cell, column slice |
-| energy | at most 4 pJ | 3.45 pJ (write 2.82, read 4.07) | tt | schematic periphery, extracted array |
-| leakage | at most 1 uA | 0.719 uA after 20 us, VDDP at 12 mV, bitlines at 66 mV | ff_hot | schematic periphery, extracted array |
-| model_access | at most 15 % | 10.64 % (model 1.136 ns, macro 1.271 ns); 8.08 % to 10.64 % over the corners | fs_hot | model against schematic periphery, extracted array |
+| weak_write_keep | 1 | 1 in every one of 100 seeds; healthy node at least 945 mV | all five corners | schematic defect cell, extracted column slice |
+| weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic defect cell, extracted column slice |
+| energy | at most 4 pJ | 3.82 pJ (write 2.90, read 4.75) | tt | drawn periphery |
+| leakage | at most 1 uA | 0.772 uA after 20 us | ff_hot | drawn periphery |
+| model_access | at most 15 % | 12.54 %; 8.25 % to 12.54 % over the corners | fs_hot | model against the drawn periphery |
 | sequencer_bench | 0 failures | 0 of 463 checks | | sequencer RTL around the model, Icarus |
 | sequencer_reset | 0 unknown bits | 0 of 47 | | sequencer RTL, Icarus |
 | flow_violations | 0 | 0 | | routed sequencer, stock OpenROAD flow |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 10.535 ns, 0.437 ns | slow corner, 5% derate | routed sequencer |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 11.382 ns, 0.094 ns | fast corner, 5% derate | routed sequencer |
-| screen_pins (project row) | 32 bits | 32 | tt | schematic periphery and defect cells |
-| input_setup (project row) | 64 bits at 0.5 ns setup | 64 | ss_cold and ff_hot | schematic periphery, extracted array |
-| input_hold (project row) | 64 bits at 0.3 ns hold | 64 | ss_cold and ff_hot | schematic periphery, extracted array |
-| leakage_clk_high (project row) | at most 1 uA | 0.719 uA | ff_hot | schematic periphery, extracted array |
-| leakage_settled (project row) | at most 1 mV/us | 0.0014 mV/us | ff_hot | schematic periphery, extracted array |
-| standby_wake (project row) | 144 bits | 144; ISO falls 1.8 ns after CE at ss_cold and 1.6 ns at ff_hot; VDDP within 5% of VDD 2.2 ns after CE at ff_hot, 8.9 pC a wake; at ss_cold VDDP stays within 5% through the 5 us sleep | ss_cold and ff_hot | schematic periphery, extracted array |
-| q_after_read (project row) | at most 50 mV | 44.4 mV (38.2 mV at 85 C) | ss_cold, -40 C | schematic periphery, extracted array |
-| vddp_droop (project row) | at most 60 mV | 58.3 mV (51.2 mV at -40 C) | ss_cold, 85 C | schematic periphery, extracted array |
+| screen_pins (project row) | 32 bits | 32 | tt | drawn periphery, schematic defect cells |
+| input_setup (project row) | 64 bits at 0.5 ns setup | 64 | ss_cold and ff_hot | drawn periphery |
+| input_hold (project row) | 64 bits at 0.3 ns hold | 64 | ss_cold and ff_hot | drawn periphery |
+| leakage_clk_high (project row) | at most 1 uA | 0.773 uA | ff_hot | drawn periphery |
+| leakage_settled (project row) | at most 1 mV/us | 0.0058 mV/us | ff_hot | drawn periphery |
+| standby_wake (project row) | 144 bits | 144 | ss_cold and ff_hot | drawn periphery |
+| strike_qhold, strike_qhold_asleep (project rows) | at least 10.5 fC | 14.8 fC, 14.8 fC | fs_hot | extracted sense amplifier |
+| strike_input, strike_read_done (project rows) | at least 10.5 fC | 12.4 fC (ss_cold), 14.7 fC (fs_hot) | | schematic ctrl |
+| strike_ce_asleep, strike_ce_awake, strike_sleep_state (project rows) | at least 10.5 fC | 40 fC (no upset up to 40), 14.7 fC, 35.2 fC | tt, ss_cold, ss_cold | schematic sleep block |
+| q_after_read (project row) | at most 50 mV | 32.0 mV (23.9 mV at 85 C) | ss_cold, -40 C | drawn periphery |
+| vddp_droop (project row) | at most 60 mV | 53.4 mV (47.7 mV at -40 C) | ss_cold, 85 C | drawn periphery, VDDP as one node |
 | array_lub (project row) | at most 20 um | 1.23 um | | drawn array |
 | array_wide_space_metal1 to 3 (project rows) | 0 | 0 (no line on them is wide) | | drawn array |
 | bitcell: read_current, cell_area | at least 20 uA, at most 16 um2 | 44.1 uA (ss_cold), 15.26 um2 | | extracted cell, `signoff/bitcell.toml` |
 | array: rbl_fall | at most 1000 ps | 130 ps (ss_cold) | | extracted array, `signoff/array.toml` |
+| precharge: restore_time | at most 2 ns | 0.265 ns (ss_cold) | | extracted precharge, `signoff/precharge.toml` |
+| rowdec: wordline_delay | at most 600 ps | 516 ps (ss_cold) | | extracted row decoder, `signoff/rowdec.toml` |
+| senseamp: sense_offset | within 73 mV | -34.9 to 43.2 mV, mean and 3 sigma of 30 seeds | ss_cold | extracted sense amplifier, `signoff/senseamp.toml` |
+| timer: sae_delay | 100 to 800 ps | 444 ps (ss_cold), 178 ps (ff_hot) | | extracted timer, `signoff/timer.toml` |
+| writedrv: the bitline pulled to 10% of VDD after WDEN | at most 1 ns | 0.275 ns (ss_cold) | | extracted write driver, `signoff/writedrv.toml` |
 
 From a collapsed VDDP the wake is slowest at ss_cold: the sleep block bench (schematic, standalone)
 gives VDDP within 5% of VDD 3.1 ns after CE and ISO released after 3.0 ns, well inside t_wake.
-Q is held by a static latch, so the end of a read moves it by at most 44 mV outside the rails. The
-planted faults are caught: the array's cut RWL strap by lvs, the wordline clamps wired to iso_n by
-the energy row, a header drawn at a quarter of its width by the vddp_droop row (its off current is
-part of the model's standby current), and a screen sequencer that leaves out the inverse pass by
-the sequencer bench.
+Q is held by a static latch, so the end of a read moves it by at most 32 mV outside the rails. The
+planted faults of kunqcell are caught: the wordline clamps wired to iso_n by the energy row, a
+header drawn at a quarter of its width by the vddp_droop row (its off current is part of the
+model's standby current), the input latches' keeper put back to 0.3 um by the strike_input row,
+and a screen sequencer that leaves out the inverse pass by the sequencer bench. The layout faults
+are caught by lvs in their blocks' configurations: the equaliser's cut strap to BLB, a sense
+latch cross-coupling contact on the wrong gate, and the array's cut RWL strap (in the run after
+the layout target was fixed, as above).
 
 `doc/datasheet.md` is the datasheet for an integrator: pins, timing, modes, power, critical
 charge, read margin, the weak-write screen over the corners, the model and the sequencer, with
@@ -164,38 +171,35 @@ unknown, as the model treats it (`doc/notes/ce-inside-wake.md`).
 
 ## Run time
 
-The CI run of commit 85fdb83 took 27.0 minutes and 175.2 CPU minutes (user time of `.ci/run`,
-177.2 with system time), against the 200 CPU minutes that it should stay under so that a 2-core
-machine finishes within 120 minutes. The release run of kunqcell alone on the same commit took
-26.4 minutes and 174.6 CPU minutes. The CI run of commit 9414bea, with the same circuits and
-benches, took 28.6 minutes and 185.0 CPU minutes (187.1 with system time) and gave every figure
-again. Four earlier CI runs of the design without the model, sequencer and flow benches took 186.4
-to 207.9 CPU minutes, and every bench ran 15 to 20% slower in them than in the run of 85fdb83 with
-the same time points. We did not find why, so the figure moves with the machine by about its
-margin (`doc/notes/ci-cpu-time.md`). The minutes below are the wall time of each bench's runs in
-the CI run of 85fdb83, one ngspice thread each, with up to 8 runs at once on 8 cores, so they are
-close to the CPU time.
+The drawn periphery and the tighter tolerance of the macro decks have taken the run over its CPU
+budget, and `signoff/pending` lists it. In the CI run of commit 06f677d each function run took
+about 47.5 minutes of one core (14,269 time points at fs_hot), against 12.8 minutes and about 7,600
+points on the schematic periphery. The macro decks now run at reltol 1e-4 with 50 fF on the clock
+pin, because their first wake stopped with a time step too small at every looser setting we tried
+once the column slice was drawn (`doc/notes/convergence.md`), and every macro run simulates the
+extracted blocks with their wire capacitance, about 3,510 PSP devices. The whole CI run of 06f677d took 74.8 minutes of wall time and 520.6 CPU minutes (user time of `.ci/run`, 523.5 with system time) on 8 cores, against the 200 CPU minutes that a 2-core machine can finish within 120 minutes.
+
+The minutes below are the wall time of each bench's runs in that CI run, one ngspice thread each,
+with up to 8 runs at once on 8 cores, so they are close to the CPU time.
 
 | Bench | Runs | Minutes | Each run |
 |---|---|---|---|
-| function | 5 | 63.9 | 12.8 min (about 7,600 time points) |
-| column_read | 150 | 21.7 | 8.7 s |
-| weak_write | 500 | 18.3 | 2.2 s |
-| qcrit | 500 | 15.5 | 1.9 s |
-| wake | 2 | 10.3 | 5.2 min |
-| snm | 2000 | 8.6 | 0.26 s |
-| model | 5 | 8.4 | 1.7 min (block decks 0.4, macro run 1.3) |
-| setup, hold | 2 each | 4.6, 4.3 | 2.2 min |
-| leakage, leakage_high | 1 each | 3.6, 3.5 | |
-| strike | 35 | 3.5 | 6.0 s; user time of `signoff sim` at the five corners, not yet from a CI run |
-| access | 2 | 2.9 | |
-| screen, energy | 1 each | 1.6, 1.3 | |
-| flow | 1 | 1.3 | the stock flow from RTL, and timing at two corners |
-| sequencer, kitrules | 1 each | under 0.1 | |
-| faults (energy, vddp_droop and the sequencer bench on patched copies, the array's lvs) | 4 | about 4 | |
+| function | 5 | 237.4 | 47.5 min (14,269 time points at fs_hot) |
+| column_read | 150 | 64.8 | 26 s |
+| weak_write | 500 | 40.6 | 4.9 s |
+| qcrit | 500 | 25.9 | 3.1 s |
+| wake | 2 | 19.7 | 9.9 min |
+| setup, hold | 2 each | 15.1, 15.3 | 7.6 min |
+| snm | 2000 | 14.8 | 0.4 s |
+| access | 2 | 11.7 | 5.8 min |
+| leakage, leakage_high | 1 each | 7.6, 7.0 | |
+| screen, energy | 1 each | 5.1, 4.3 | |
+| strike | 35 | 4.3 | 7.3 s |
+| model, sequencer, flow, kitrules, faults | | not timed by run | the faults check took 5.0 minutes of wall time |
+| the five drawn blocks' configurations | 5 | under 1 each | drc, lvs, extraction and one row each |
 
-The function bench is the bound, because each macro run simulates about 3,450 PSP devices, 1,656
-of them in the extracted array, and model evaluation takes 90% of its time.
+Before the periphery was drawn, the CI run of commit 85fdb83 took 27.0 minutes and 175.2 CPU
+minutes, and that of 9414bea 185.0 (`doc/notes/ci-cpu-time.md`).
 
 ## Tools and set-up
 

@@ -17,15 +17,16 @@ Every figure below names its source and its run.
 
 | Run | What it is |
 |---|---|
-| CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25; the same circuits as this release, whose own CI run (commit 85fdb83) gave every one of these figures again |
+| CI 06f677d | the whole `signoff run` of `.ci/run` on a clean clone of commit 06f677d, 2026-12-26, with the column slice, row decoder and timer drawn |
+| CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25, on the schematic periphery; its figures stand where the drawn periphery does not change them: the cell's critical charge, the read margin at 1.0 V, and the weak-write table, whose rows CI 06f677d met again (healthy node at least 945 mV) |
 | model bench | `signoff sim signoff/kunqcell.toml model --corner C --samples 0` at each corner, the runs that generated `model/params/` |
 | plots | the runs named under each plot, remade by `make plots` |
 
 | Source | Meaning |
 |---|---|
-| extracted layout | the netlist that signoff extracts from the drawn cell or array, with its capacitances |
+| extracted layout | the netlist that signoff extracts from a drawn block, with its capacitances |
 | schematic | the hand-written SPICE of a block, with estimated junction areas and wire loads |
-| macro | schematic periphery with the extracted array, as every macro bench simulates it |
+| macro | the extracted array, column slices, row decoder and timer with ctrl and sleep as schematics, as every macro bench of CI 06f677d simulates it; figures of CI 806ba7a had the schematic periphery with estimated wire loads |
 | model | the real-number SystemVerilog model, `model/kunqcell.sv`, with the parameters of its corner |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V,
@@ -54,10 +55,10 @@ power-up is valid. Words hold no defined value until written.
 | Parameter | Min | Max | Source |
 |---|---|---|---|
 | clock period | 20 ns | | the benches run at 50 MHz |
-| setup of A, D, WE, TM_WW and CE to the rising edge | 0.5 ns | | macro, setup bench, 64 of 64 bits at ss_cold and ff_hot, CI 806ba7a |
-| hold of the same inputs after the rising edge | 0.3 ns | | macro, hold bench, 64 of 64 bits at ss_cold and ff_hot, CI 806ba7a |
-| t_wake, CE high before the first access edge after a sleep | 8 ns | | macro, wake bench, 144 of 144 bits at ss_cold and ff_hot, CI 806ba7a |
-| access, rising edge of CLK to the last Q bit | | 1.582 ns | macro, access bench, ss_cold at 85 C (1.567 ns at -40 C), CI 806ba7a |
+| setup of A, D, WE, TM_WW and CE to the rising edge | 0.5 ns | | macro, setup bench, 64 of 64 bits at ss_cold and ff_hot, CI 06f677d |
+| hold of the same inputs after the rising edge | 0.3 ns | | macro, hold bench, 64 of 64 bits at ss_cold and ff_hot, CI 06f677d |
+| t_wake, CE high before the first access edge after a sleep | 8 ns | | macro, wake bench, 144 of 144 bits at ss_cold and ff_hot, CI 06f677d |
+| access, rising edge of CLK to the last Q bit | | 2.459 ns | macro, access bench, ss_cold at -40 C (2.445 ns at 85 C), CI 06f677d |
 
 The limit on access is 5 ns at the slow corner. Q of a read is unknown from the rising edge until
 the access time, so a synchronous user samples it at the next rising edge.
@@ -122,10 +123,10 @@ The mode is set by the inputs at the rising edge of CLK.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
-| energy, mean of a 16-bit read and a 16-bit write | 3.45 pJ (read 4.07, write 2.82) | tt | macro, energy bench, CI 806ba7a |
-| standby asleep, CE low, clock stopped low | 0.719 uA | ff_hot | macro, leakage bench, settled after 20 us, CI 806ba7a |
-| standby asleep, clock stopped high | 0.719 uA | ff_hot | macro, leakage_high bench, CI 806ba7a |
-| VDDP droop in the accesses after a wake | 58.3 mV | ss_cold, 85 C | macro, access bench, CI 806ba7a |
+| energy, mean of a 16-bit read and a 16-bit write | 3.82 pJ (read 4.75, write 2.90) | tt | macro, energy bench, CI 06f677d |
+| standby asleep, CE low, clock stopped low | 0.772 uA | ff_hot | macro, leakage bench, settled after 20 us, CI 06f677d |
+| standby asleep, clock stopped high | 0.773 uA | ff_hot | macro, leakage_high bench, CI 06f677d |
+| VDDP droop in the accesses after a wake | 53.4 mV | ss_cold, 85 C | macro, access bench, CI 06f677d |
 
 The limits are 4 pJ for the energy and 1 uA asleep at ff_hot. A wake is not an access; the wake
 bench prints its charge (8.9 pC at ff_hot).
@@ -134,7 +135,10 @@ The model carries power at every corner (model bench, `model/params/`). Its slee
 summed from block runs (the cells, the sleep block with its header, the sense columns), and its
 energy and awake current come from the bench's own transistor run of the macro, whose write lands
 on a word written before, so they differ from the energy row's sequence. The awake current is
-taken 17 ns after the last access and is not fully settled.
+taken 17 ns after the last access and is not fully settled. The parameters in `model/params/`
+and the two tables of this section come from the model bench runs on the schematic periphery
+and have not been regenerated for the drawn blocks; CI 06f677d runs the model bench on the drawn
+blocks and holds its access time to the transistors (row model_access).
 
 | Corner | Asleep | Awake, clock stopped low | Read | Write |
 |---|---|---|---|---|
@@ -202,13 +206,35 @@ step.
 The distribution at fs_hot, the corner of the lowest figure, with the chance of upset that the
 model takes from it (extracted cell, CI 806ba7a, `make plots`).
 
+### Periphery storage nodes
+
+Every latch of the periphery that holds state is held to the cells' lowest critical charge,
+10.5 fC. The strike bench puts each latch kind in its holding state as the macro drives it and
+bisects the same pulse to 0.1 fC for off-NMOS and off-PMOS strikes on both of its nodes, at
+1.08 V at every corner; the table gives the lowest (strike bench, CI 06f677d). A figure of 40 fC
+means that no strike up to 40 fC upset the latch.
+
+| Latch | Holds | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Q hold latch, awake | Q between reads | 15.5 fC | 15.4 fC | 16.2 fC | 16.8 fC | 14.8 fC | extracted sense amplifier |
+| Q hold latch, asleep with VDDP down | Q through sleep | 15.5 fC | 15.4 fC | 16.2 fC | 16.8 fC | 14.8 fC | extracted sense amplifier |
+| input latches of A, D, WE, TM_WW | the access, while CLK is high | 13.3 fC | 12.4 fC | 13.8 fC | 13.2 fC | 13.1 fC | schematic ctrl |
+| read-done latch | the end of a read | 15.1 fC | 15.1 fC | 15.7 fC | 15.8 fC | 14.7 fC | schematic ctrl |
+| CE latch, asleep | no access at the next wake | 40 fC | 40 fC | 40 fC | 40 fC | 40 fC | schematic sleep block |
+| CE latch, awake | the access in progress | 15.7 fC | 14.7 fC | 16.3 fC | 15.5 fC | 15.7 fC | schematic sleep block |
+| sleep state, asleep | sleep | 39.6 fC | 35.2 fC | 40 fC | 40 fC | 40 fC | schematic sleep block |
+
+The CE latch's output is held at 0 while the macro is asleep or waking, whatever its storage node
+holds. Each latch's weakest corner also ran 30 mismatch seeds once; the lowest was 11.2 fC, an
+input latch at ss_cold (`doc/notes/periphery-strike.md`).
+
 ### Read margin
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
-| read static noise margin, mean minus 3 sigma of 200 seeds at 1.08 V | 174.1 mV | ff_hot | schematic cell, snm bench, CI 806ba7a |
-| the same at 1.0 V | 165.3 mV | fs_hot | schematic cell, CI 806ba7a |
-| bitline split at SAE, far cell, lowest of 30 seeds | 146 mV | all corners, both values read right | column slice with extracted cells, column_read bench, CI 806ba7a |
+| read static noise margin, mean minus 3 sigma of 200 seeds at 1.08 V, bitlines 166 mV above VDD | 168.9 mV | ff_hot | schematic cell, snm bench, CI 06f677d |
+| the same at 1.0 V, bitlines at VDD | 165.3 mV | fs_hot | schematic cell, CI 806ba7a |
+| bitline split at SAE, far cell, lowest of 30 seeds | 451 mV | sf_cold, every value read right at every corner | column slice of extracted blocks and cells, column_read bench, CI 06f677d |
 
 The limit on the read margin is 50 mV.
 
@@ -271,8 +297,23 @@ setup, 0.3 ns hold and 8 ns t_wake, and Q as an input valid 5 ns after the edge.
 |---|---|---|
 | bitcell | 3.66 by 4.17 um, 15.26 um2 (pitch 3.6 by 3.6 um) | drawn cell |
 | array with replica column | 62.0 by 72.4 um, 4488.5 um2 | drawn array |
+| column slice, one column: precharge with the equaliser, sense amplifier, write driver | 3.6 um wide; 17.64, 94.82 and 212.06 um2 (signoff's bounding boxes) | drawn blocks, CI 06f677d |
+| row decoder with its 16 wordline drivers | 2739.8 um2 | drawn block |
+| replica timer | 1171.3 um2 | drawn block |
 
-The periphery is not drawn. Its blocks are schematics with estimated wire loads.
+ctrl and sleep are still schematics, and the blocks are not yet assembled into one layout, so the
+macro's own size is not given yet.
+
+![Column slice](layout-column.png)
+
+A mirrored pair of column slices, from the precharge at the array's edge down to the write
+driver's lower part, with the sense amplifier in the write driver's opening (`make layout`, drawn
+by `scripts/layout_png.py`).
+
+![Row driver](layout-rowdriver.png)
+
+The row decoder: address inverters, predecoders and the 16 wordline drivers at the 3.6 um row
+pitch (`make layout`, drawn by `scripts/layout_png.py`).
 
 ![Drawn array](layout-array.png)
 
