@@ -69,6 +69,7 @@ proc control {reads stop} {
     return $text
 }
 
+set ::env(PDK) ihp-sg13g2
 file mkdir $out
 set results [open [file join $out results.txt] w]
 puts $results "corner lead_ns word3 word5"
@@ -87,6 +88,7 @@ foreach corner $corners {
     }
     set folder [lindex $folders 0]
     set deck [read_text [file join $folder run.sp]]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
 
     foreach lead $leads {
         set name lead_$lead
@@ -115,8 +117,6 @@ foreach corner $corners {
         write_text [file join $folder $name.sp] [join $lines \n]
 
         set log [file join $folder $name.log]
-        file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-        set ::env(PDK) ihp-sg13g2
         catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"}
         if {[catch {words [read_text $log]} pair]} {
             puts $results "$corner $lead failed ($pair), see $log"

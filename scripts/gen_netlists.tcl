@@ -109,9 +109,7 @@ proc write_top {path name array} {
     puts $out "\n* WIRE LOADS"
     puts $out "* The drawn column slices and row drivers carry their own control lines. RPRE_N runs from the"
     puts $out "* sleep block to the replica column's precharge, which no drawn block holds yet."
-    foreach net {rpre_n} {
-        puts $out "xc$net $net VSS cparasitic c=$wire_cap"
-    }
+    puts $out "xcrpre_n rpre_n VSS cparasitic c=$wire_cap"
     puts $out ".ends $name"
     close $out
 }
