@@ -18,18 +18,7 @@ set period 20e-9
 set reads {3 339.5e-9 5 359.5e-9}
 set stop 382e-9
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root scripts deck.tcl]
 
 # WORDS OF A LOG
 # Each word is the sum of 16 bits, so anything but a whole number from 0 to 65535 is refused.
@@ -78,17 +67,10 @@ set failed 0
 foreach corner $corners {
     if {![dict exists $temps $corner]} { error "no corner named $corner" }
     set temp [dict get $temps $corner]
-    set base [file join $out base_$corner]
-    # signoff exits non-zero when a row of the access run is missed; only its deck is needed here
-    catch {exec signoff sim signoff/kunqcell.toml access --corner $corner --samples 0 -j 1 \
-        --at temp=$temp --out $base >@ stdout 2>@ stderr}
-    set folders [glob -nocomplain -type d -directory [file join $base spec access] *]
-    if {[llength $folders] != 1 || ![file exists [file join [lindex $folders 0] run.sp]]} {
-        error "expected one access run in $base"
-    }
-    set folder [lindex $folders 0]
-    set deck [read_text [file join $folder run.sp]]
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set folder [bench_folder access $corner [file join $out base_$corner] --at temp=$temp]
+    set deck [swap_control [split [read_text [file join $folder run.sp]] \n] \
+        [string trimright [control $reads $stop]]]
+    copy_spiceinit $folder
 
     foreach lead $leads {
         set name lead_$lead
@@ -96,28 +78,20 @@ foreach corner $corners {
         exec tclsh [file join $root scripts gen_stimulus.tcl] $folder $name 11e-9 \
             [list I {W 3 0x0000} {W 5 0x5a5a} {S -repeat 10} [list W 3 0xffff -change $change] {R 3} {R 5} I]
 
-        # STIMULUS AND CONTROL SWAP
+        # STIMULUS SWAP
         set lines {}
         set placed 0
-        set inside_control 0
-        foreach line [split $deck \n] {
+        foreach line $deck {
             if {[regexp {^(vs_|xb_)} $line]} {
                 if {!$placed} { lappend lines ".include $name.spice"; set placed 1 }
                 continue
             }
-            if {[string match .control* $line]} { set inside_control 1; continue }
-            if {[string match .endc* $line]} {
-                set inside_control 0
-                lappend lines [string trimright [control $reads $stop]]
-                continue
-            }
-            if {!$inside_control} { lappend lines $line }
+            lappend lines $line
         }
         if {!$placed} { error "no stimulus found in [file join $folder run.sp]" }
         write_text [file join $folder $name.sp] [join $lines \n]
 
-        set log [file join $folder $name.log]
-        catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"}
+        set log [run_ngspice $folder $name]
         if {[catch {words [read_text $log]} pair]} {
             puts $results "$corner $lead failed ($pair), see $log"
             set failed 1

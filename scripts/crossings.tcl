@@ -41,18 +41,7 @@ if {[llength $argv] > 0} {
     set signoff_benches [lmap bench $signoff_benches { expr {$bench in $argv ? $bench : [continue]} }]
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root scripts deck.tcl]
 
 # HEADER REWRITE
 # Every line that sets the corner must be found, so that a deck never runs at a corner it did not
@@ -134,10 +123,6 @@ proc finish {pipe key} {
 proc drain {} {
     start_next
     if {$::running > 0} { vwait ::done }
-}
-
-proc quoted {path} {
-    return '[string map {' '\\''} $path]'
 }
 
 file delete -force $out

@@ -12,12 +12,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build energy_split]
 set windows {write 100.95n 120.95n read 120.95n 140.95n}
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root scripts deck.tcl]
 
 # TABLE OF A LOG
 # Every block needs a number in both windows, and the macro's total must be there.
@@ -48,12 +43,6 @@ if {[lindex $argv 0] eq "-log"} {
 }
 set corner [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # BLOCK KIND OF AN INSTANCE
 proc kind {name} {
     foreach {pattern kind} {xpre* precharge xprer precharge xwd* writedrv xsa* senseamp
@@ -64,15 +53,7 @@ proc kind {name} {
 }
 
 file mkdir $out
-set base [file join $out base_$corner]
-# signoff exits non-zero when a row is missed; only its deck is needed here
-catch {exec signoff sim signoff/kunqcell.toml energy --corner $corner --samples 0 -j 1 \
-    --out $base >@ stdout 2>@ stderr}
-set folders [glob -nocomplain -type d -directory [file join $base spec energy] *]
-if {[llength $folders] != 1 || ![file exists [file join [lindex $folders 0] run.sp]]} {
-    error "expected one energy run in $base"
-}
-set folder [lindex $folders 0]
+set folder [bench_folder energy $corner [file join $out base_$corner]]
 
 # NETLIST REWRITE
 set lines {}
@@ -127,19 +108,11 @@ foreach {window from to} $windows {
 }
 append control ".endc"
 
-set deck {}
-set skip 0
-foreach line $lines {
-    if {[string match .control* $line]} { set skip 1; continue }
-    if {[string match .endc* $line]} { set skip 0; lappend deck $control; continue }
-    if {!$skip} { lappend deck $line }
-}
-write_text [file join $folder split.sp] [join $deck \n]
-file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-set ::env(PDK) ihp-sg13g2
-catch {exec sh -c "cd '$folder' && ngspice -b split.sp > split.log 2>&1"}
+write_text [file join $folder split.sp] [join [swap_control $lines $control] \n]
+copy_spiceinit $folder
+set log [run_ngspice $folder split]
 
 # TABLE
-set table [table [read_text [file join $folder split.log]]]
+set table [table [read_text $log]]
 write_text [file join $out split.txt] "$table\n"
 puts $table

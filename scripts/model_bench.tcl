@@ -7,12 +7,12 @@ proc fail {message} {
     return -code error "model_bench: $message"
 }
 
-proc read_text {path} {
+source [file join $root scripts deck.tcl]
+
+# A file that cannot be read fails with the bench's own message.
+proc read_input {path} {
     if {![file readable $path]} { fail "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [read_text $path]
 }
 
 # SPICE NUMBERS
@@ -30,7 +30,7 @@ proc spice_number {text} {
 # device gates on RWL. A schematic array has no capacitors, which fails.
 proc array_wires {path} {
     set lines {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [read_input $path] \n] {
         if {[string match +* $line] && [llength $lines] > 0} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
@@ -130,7 +130,7 @@ proc sleep_ua {cells_na block_na columns_na} {
 # the parameters from earlier runs, then the rest of the body.
 proc run_deck {name includes params expected} {
     global root env
-    set body [split [read_text [file join $root benches model $name.sp]] \n]
+    set body [split [read_input [file join $root benches model $name.sp]] \n]
     set deck [file join $env(SIGNOFF_DIR) $name.sp]
     set handle [open $deck w]
     puts $handle [lindex $body 0]
@@ -143,7 +143,7 @@ proc run_deck {name includes params expected} {
 
     set log [file join $env(SIGNOFF_DIR) $name.log]
     set status [catch {exec ngspice -b $deck >& $log}]
-    set text [read_text $log]
+    set text [read_input $log]
     if {$status} { fail "ngspice stopped with an error in $name, see $log" }
     foreach line [split $text \n] {
         if {[regexp {^Error|failed!?\s*$} $line]} { fail "$name: $line (see $log)" }
