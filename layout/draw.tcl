@@ -43,3 +43,14 @@ proc place {cell name x y} {
     flatten -doinplace $name
 }
 
+# A transistor of the block at (x, y) in the block's own frame. Transistors of one size share
+# one generated cell, named after the block and the size. generate leaves the new cell loaded,
+# so the block is loaded again before the transistor is placed.
+proc fet {block name type w l x y} {
+    set cell ${block}_[string index $type 8]_[string map {. p} $w]_[string map {. p} $l]
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        generate $cell $type $w $l
+        load $block
+    }
+    place $cell $name $x $y
+}

@@ -13,21 +13,8 @@ source [file join [file dirname [info script]] draw.tcl]
 foreach view [glob -nocomplain senseamp.mag senseamp_*.mag] { file delete -force $view }
 
 # DEVICES
-# Drawn at the origin of a cell of their own and flattened in place, as in the bitcell. Devices
-# of one size share one generated cell.
-proc fet {name type w l x y} {
-    set cell senseamp_[string index $type 8]_[string map {. p} $w]_[string map {. p} $l]
-    if {[lsearch [cellname list allcells] $cell] < 0} {
-        generate $cell $type $w $l
-        load senseamp
-    }
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    flatten -doinplace $name
-}
-
-proc nfet {name w l x y} { fet $name sg13_lv_nmos $w $l $x $y }
-proc pfet {name w l x y} { fet $name sg13_lv_pmos $w $l $x $y }
+proc nfet {name w l x y} { fet senseamp $name sg13_lv_nmos $w $l $x $y }
+proc pfet {name w l x y} { fet senseamp $name sg13_lv_pmos $w $l $x $y }
 
 # poly pad with its contact and a Metal1 pad
 proc gate_contact {x y {pad 1}} {

@@ -24,9 +24,7 @@ lassign [box values] - sense_bottom - sense_top
 set opening [expr {$sense_top - $sense_bottom}]
 
 # DEVICES
-# Drawn at the origin of a cell of their own and flattened in place, as in the bitcell. Devices
-# of one size share one generated cell. Inside a group the coordinates pass through the group's
-# mirror and offset (see group_frame).
+# Inside a group the coordinates pass through the group's mirror and offset (see group_frame).
 set sx 1
 set sy 1
 set oy 0
@@ -41,19 +39,8 @@ proc group_frame {mirror_x mirror_y y} {
 proc tx {x} { global sx; return [expr {$sx * $x}] }
 proc ty {y} { global sy oy; return [expr {$oy + $sy * $y}] }
 
-proc fet {name type w l x y} {
-    set cell writedrv_[string index $type 8]_[string map {. p} $w]_[string map {. p} $l]
-    if {[lsearch [cellname list allcells] $cell] < 0} {
-        generate $cell $type $w $l
-        load writedrv
-    }
-    getcell $cell child 0 0 parent [tx $x]um [ty $y]um
-    identify $name
-    flatten -doinplace $name
-}
-
-proc nfet {name w l x y} { fet $name sg13_lv_nmos $w $l $x $y }
-proc pfet {name w l x y} { fet $name sg13_lv_pmos $w $l $x $y }
+proc nfet {name w l x y} { fet writedrv $name sg13_lv_nmos $w $l [tx $x] [ty $y] }
+proc pfet {name w l x y} { fet writedrv $name sg13_lv_pmos $w $l [tx $x] [ty $y] }
 
 proc grect {type x1 y1 x2 y2} {
     set a [tx $x1]
