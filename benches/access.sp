@@ -17,6 +17,10 @@ kunqcell access: CLK to the last Q bit, reads of both values after writes
 .include harness.spice
 .include powerup.spice
 
+* The access time is read to a few picoseconds. At the harness's reltol of 5e-4 it read 2.505 ns
+* at ss_cold, -40 C, against 2.450 ns at 1e-4 (doc/notes/convergence.md).
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.vddp) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

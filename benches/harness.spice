@@ -12,11 +12,9 @@ vmacro vddm 0 pwl(0 0 1n {vdd*0.05} 2n {vdd*0.10} 3n {vdd*0.15} 4n {vdd*0.20} 5n
 * Trapezoidal integration with KLU: gear at reltol 5e-4 stopped with a time step too small in the
 * supply ramp at sf_cold once the array was extracted, and trap ran through at every corner. Trap
 * took 39% fewer CPU seconds than gear on the energy deck and KLU a further 23%, and neither moved
-* a printed bit; the energy figure moved by 0.6% (doc/notes/convergence.md). With the drawn column
-* slice the first wake stopped with a time step too small at the clock driver, where the whole
-* VDDP domain turns on at once, at 5e-4 and at 3e-4 (doc/notes/convergence.md); reltol 1e-4 runs
-* it through for about 30% more CPU time than 3e-4.
-.options method=trap reltol=1e-4 klu
+* a printed bit; the energy figure moved by 0.6% (doc/notes/convergence.md). The stimulus puts a time
+* point every 50 ps through the first wake, where the whole VDDP domain switches at once.
+.options method=trap reltol=5e-4 klu
 
 * MACRO
 xdut CLK CE WE TM_WW A0 A1 A2 A3

@@ -72,13 +72,21 @@ xdec6   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=
 xdec7   VSS VDDP VSS VSS sg13_lv_nmos w=10u l=5u ng=2 ad=1.7p as=1.7p pd=14u ps=14u
 
 * VDDP READY
-* ISO stays high while asleep, and after wake until VDDP passes the switching point of this
-* NAND. The narrow, long NMOS on VDDP puts that point well above mid-rail.
-xrdyp1  ISO VDDP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrdyp2  ISO hdr_n VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xrdyn1  ISO VDDP rdy_x VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* The detector's output rises while asleep, and falls after wake once VDDP passes the switching
+* point of this NAND. The narrow, long NMOS on VDDP puts that point well above mid-rail, about
+* 0.7 V at ss and 85 C, clear of the droop of an access.
+xrdyp1  vddp_low VDDP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdyp2  vddp_low hdr_n VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrdyn1  vddp_low VDDP rdy_x VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrdyn2  rdy_x hdr_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xison   ISO_N   ISO     VDD VSS sg13g2_inv_2
+
+* ISOLATION EDGE
+* The detector's own edge follows VDDP's last approach to VDD and took 2.5 ns to fall at ss_cold.
+* Two stages of gain give ISO a clean edge, so that every isolated gate of the macro is released
+* at once rather than held in its switching region (doc/notes/convergence.md).
+xrdyb   vddp_ok vddp_low VDD VSS sg13g2_inv_1
+xiso    ISO     vddp_ok  VDD VSS sg13g2_inv_2
+xison   ISO_N   ISO      VDD VSS sg13g2_inv_2
 
 * ISOLATION TO VDD
 * Equaliser off and replica precharge on while asleep or waking, so RBL is high when SAE can

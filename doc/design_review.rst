@@ -235,10 +235,11 @@ yet; they stay open until it is, and no row of the specification waits on them.
      - The write driver's precharge gate is one complex gate a bitline in place of three NAND2
        (128 devices fewer in the macro), the timer's 24 RWL load dummies are 2 devices and its two
        predecode dummy pairs one, and the strike bench bisects inside one run a latch kind and
-       corner. Against that, the macro decks went from reltol 5e-4 to 1e-4, because their first
-       wake stopped with a time step too small once the periphery was drawn
-       (``doc/notes/convergence.md``), and every new bench and configuration has its CPU minutes
-       in the README.
+       corner. The macro decks' first wake stopped with a time step too small once the periphery
+       was drawn; the VDDP-ready detector now releases ISO with a clean edge and the stimulus
+       places time points through the first wake, so the decks run at reltol 5e-4 again
+       (``doc/notes/convergence.md``). Every new bench and configuration has its CPU minutes in
+       the README. The run is still over 200 CPU minutes and stays in ``signoff/pending``.
      - The README's CPU table from the CI run.
    * - R23
      - The drawn bitlines and the larger latches leave no room under the plan's 3.6 pJ.

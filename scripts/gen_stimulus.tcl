@@ -192,6 +192,35 @@ foreach {name program} $programs {
         puts $file "+ )"
     }
     puts $file ""
+
+    # WAKE TIME POINTS
+    # The first wake raises VDDP from near ground, and the whole VDDP domain switches within about
+    # a nanosecond. With steps of 0.2 to 0.3 ns there, the macro decks stopped with a time step too
+    # small at one corner or another at reltol 5e-4, so a source of no consequence puts a vertex,
+    # and with it a time point, every 50 ps from 0.3 to 3.3 ns after CE first rises
+    # (doc/notes/convergence.md).
+    set wake {}
+    set previous 0
+    foreach {t v} [dict get $points ce] {
+        if {$previous eq "0" && $v ne "0"} { set wake $t; break }
+        set previous $v
+    }
+    if {$wake ne ""} {
+        set words [list 0 0]
+        for {set i 0} {$i <= 60} {incr i} {
+            lappend words [format %.9g [expr {$wake + 0.3e-9 + $i * 50e-12}]] 0
+        }
+        puts $file "* WAKE TIME POINTS"
+        puts $file "vwake wake_points 0 pwl("
+        while {[llength $words] > 0} {
+            puts $file "+ [join [lrange $words 0 11] { }]"
+            set words [lrange $words 12 end]
+        }
+        puts $file "+ )"
+        puts $file "rwake wake_points 0 1meg"
+        puts $file ""
+    }
+
     # The clock driver is a _8: behind a _4 the macro decks stopped with a time step too small at
     # the driver's inner node whenever the VDDP logic loading CLK switched at once
     # (doc/notes/convergence.md).

@@ -1,6 +1,9 @@
 model macro run: writes, reads that toggle every Q bit, and the awake idle current
 * The stimulus, the harness and the power-up state are included ahead of this body.
 
+* the access deck's tolerance, since the model is held to this run's access time
+.options reltol=1e-4
+
 * TRIP LEVEL
 * from the detector's block run, for the timing of the replica bitline below
 vtrip trip 0 {v_trip}

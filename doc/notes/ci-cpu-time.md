@@ -94,3 +94,47 @@ The margin to 200 CPU minutes was 7.5 to 12% in the runs of 85fdb83 and 9414bea.
 function, setup and hold decks at reltol 1e-3 (about 14 CPU minutes, once the stop near VDDP of
 0.5 V in the first wake is understood) and fewer devices in the write driver's precharge gates
 (about 130 devices, 4% of every macro run).
+
+## The drawn periphery
+
+The CI run of commit 06f677d, the first on the drawn column slice, row decoder and timer, took
+520.6 CPU minutes. Each function run took 47.5 minutes (14,269 time points at fs_hot) against
+about 13 before, for two reasons: the macro decks had gone from reltol 5e-4 to 1e-4 to get through
+their first wake (doc/notes/convergence.md), and each time point costs about twice as much with
+the extracted blocks' wire capacitance. column_read took 26 s a seed against about 9 before.
+
+### Attempt 1: the first wake at reltol 5e-4
+
+The first wake stopped because ISO was released over 2.5 ns, and then because ngspice took steps of
+0.2 to 0.3 ns while the whole VDDP domain switched. The VDDP-ready detector now drives ISO through
+two inverters, and the stimulus places a time point every 50 ps through the first wake
+(doc/notes/convergence.md). The macro decks run at reltol 5e-4 again. In a `signoff sim` of the
+macro benches with 4 runs at once, each function run took 26 to 27 minutes and 7,900 to 8,550
+time points, access and energy about 3 minutes each against 5.8 and 4.3. The access deck and the
+model bench's macro run then went back to 1e-4, since their access time read 2.2% slower at 5e-4
+(doc/notes/convergence.md).
+
+### Attempt 2: looser tolerances
+
+With the new ISO edge, trtol 14 stopped function at ss_cold and sf_cold in the first wake, and
+reltol 1e-3 stopped it at sf_cold. Neither could be kept.
+
+### Attempt 3: column_read at reltol 5e-4
+
+column_read stayed at 1e-4 because at 5e-4 the split at SAE moved by up to 15 mV on splits of
+about 200 mV. Since the timer was made to track the drawn decoder the splits are 485 to 690 mV.
+On 6 seeds each at ss_cold and ff_hot, 5e-4 took 725 to 765 time points against 1,261 to 1,408,
+about 13.5 s a seed against 26, and read every split 4 to 16 mV higher (at most 2.7%) with all
+bits correct. A whole `signoff sim` of the bench at 5e-4 was then stopped after 75 of its 150
+seeds: seed 19 at tt had stopped with a time step too small at 65 ns, on the rising clock edge of
+the first read after the write, at the clock buffer's inner node, as seeds of this bench did at
+1e-4 before its clock driver became a buf_8 with 50 fF (doc/notes/convergence.md). The bench stays
+at 1e-4.
+
+### What is left
+
+The function bench alone takes about 135 CPU minutes at 5e-4, and the sampled benches
+(column_read, weak_write, qcrit and snm) about 145. Those two groups are over 200 before any
+other bench runs, and neither can lose rows, corners, seeds or cycles. The time of a function run
+is set by its time points and by about 3,500 PSP devices, each evaluated at every iteration. The
+budget stays open in signoff/pending with the figure of the latest CI run.

@@ -66,3 +66,36 @@ Two benches stopped in ngspice rather than on a circuit fault.
   time step too small at 65 ns, at the deck's own clock buffer (xbclk, a kit buf_4), with trap at
   1e-4. The deck now drives its clock as the macro harness does, through a buf_8 with 50 fF on
   the pin; both seeds then ran through, with 4 bits and splits of 651 and 621 mV.
+- The first wake, once more, after the column slice was drawn. A dump of all nodes of the access
+  deck at ss_cold, -40 C, at reltol 5e-4 showed the run stopping (65.9 ns) while ISO fell, not
+  while VDDP passed the logic's threshold: VDDP was already at 1.077 V, but ISO took 2.5 ns to
+  fall from 1.14 to 0.24 V and ISO_N had only reached 0.33 V. The VDDP-ready NAND's output follows
+  VDDP's last, slow approach to VDD, so ISO_N held the gates that it releases (the write drivers'
+  precharge gates, the timer's capture enables, the CE latch) in their switching region together
+  for nanoseconds, with steps of 0.3 to 0.6 ns and ringing of 10 to 20 mV from one time point to
+  the next on ctrl's clock and delay nodes and the decoder's driver inputs. Two inverters after
+  the detector now give ISO a clean edge (cells/sleep.spice); in the wake bench ISO falls 1.6 ns
+  after CE at ss_cold against 2.9 ns before.
+- With that change, trap at 5e-4 with the buf_8 and 50 fF on CLK ran every function corner, both
+  access runs, the energy, screen, leakage and wake decks through, and setup and hold at ff_hot,
+  but setup and hold at ss_cold stopped at 43.06 ns, in their first wake, as VDDP passed 0.5 to
+  0.7 V, again at the clock driver's inner node. Without the 50 fF and with a buf_4, function at
+  sf_cold stopped at 62.7 ns. trtol 14 stopped function at ss_cold and sf_cold at 62.9 and 62.6 ns,
+  and reltol 1e-3 stopped sf_cold at 62.6 ns. Gear at 5e-4 ran the first 120 ns of setup at
+  ss_cold through in 886 time points. Trap with xmu 0.4, which damps the ringing that the dumps
+  show, ran setup and hold at ss_cold through in 683, but then stopped function and energy at tt
+  at 62.44 ns, in their first wake.
+- In every one of these stops the step was 0.2 to 0.3 ns while VDDP rose from 0.5 to 0.75 V and
+  ctrl's clock nodes swung by half the supply within one step. The stimulus files now carry a
+  source of no consequence with a vertex every 50 ps from 0.3 to 3.3 ns after CE first rises, so
+  that ngspice places a time point there (scripts/gen_stimulus.tcl). With vertices every 20 ps,
+  setup at ss_cold and energy at tt ran through both with plain trap and with xmu 0.4; with
+  vertices every 50 ps setup and hold at ss_cold and energy at tt ran through with plain trap. On
+  the first 90 ns of the energy deck the window costs 320 time points and 35 CPU seconds. The
+  harness is back at plain trap, reltol 5e-4, with the buf_8 and 50 fF on CLK kept.
+- The access deck and the model bench's macro run went back to reltol 1e-4 on their own, as the
+  wake deck is. At 5e-4 the access deck at ss_cold, -40 C read 2.505 ns against 2.450 ns at 1e-4
+  on the same netlist, and the droop 45.4 against 47.8 mV, and the model bench's error grew from
+  12.5 to 14.1% of its 15% bar with the slower transistor figure. The function, setup, hold,
+  screen, energy and leakage decks read bits, charge or a settled current, and stay at 5e-4
+  (energy 3.834 pJ, against 3.822 pJ at 1e-4 in the CI run of 06f677d without the new ISO edge).

@@ -41,17 +41,18 @@ charge at 1.32 V, so that the decoupling carries more of it before the header ca
 way the header's strength does not set the worst corner, and the row's reason for ss_cold does not
 hold.
 
-## Fix
+## What we do with it
 
-Neither change below has been made.
+The row stays at ss_cold, where the plan budgets the droop because a drop of VDDP costs the most
+access time there, and its reason in signoff/kunqcell.toml now names the larger droop at ff_hot
+instead of the header's strength. At ff_hot the access takes 1.06 ns against the 5 ns limit. The
+figures above are the ones to compare against once the assembled macro's droop is read on its
+drawn rails, at ss_cold and 85 C, probed at the SAE driver and at the far row.
 
-- The row vddp_droop should also run at ff_hot and at ss_cold with 1.32 V, where the droop is
-  largest, so that a change that raises it there is caught. Its reason should name the
-  sense-enable edge and not the header.
-- If the 60 mV is meant for every corner, the droop at ff_hot must fall by about a quarter. The
-  header cannot grow much for it, since its 80 um already leak 43 nA of the 50 nA budget at ff_hot,
-  so about 93 um is the most it can take. The other lever is more decoupling on VDDP. Copies of the
-  ff_hot deck with 6 pF and with 8 pF ran for more than 27 CPU minutes each, against 5.3 for the
-  unchanged deck, and were stopped without a figure. The 5 pF trial of doc/notes/standby-leakage.md
-  stopped in its wake with a time step too small, so larger decoupling needs its wake looked at
-  before its droop can be read.
+If 60 mV were meant for every corner, the droop at ff_hot would have to fall by about a quarter.
+The header cannot grow much for it, since its 80 um already leak 43 nA of the 50 nA budget at
+ff_hot, so about 93 um is the most it can take. The other lever is more decoupling on VDDP. Copies
+of the ff_hot deck with 6 pF and with 8 pF ran for more than 27 CPU minutes each, against 5.3 for
+the unchanged deck, and were stopped without a figure. The 5 pF trial of
+doc/notes/standby-leakage.md stopped in its wake with a time step too small, so larger decoupling
+needs its wake looked at before its droop can be read.
