@@ -118,6 +118,16 @@ proc options {entry change} {
 
 proc ns {time} { format %.6g [expr {$time * 1e9}] }
 
+# a PWL source, six vertices a line
+proc put_pwl {file head words} {
+    puts $file "$head pwl("
+    while {[llength $words] > 0} {
+        puts $file "+ [join [lrange $words 0 11] { }]"
+        set words [lrange $words 12 end]
+    }
+    puts $file "+ )"
+}
+
 foreach {name program} $programs {
     lassign $program change cycles
     set pins [list clk ce we tm_ww a0 a1 a2 a3]
@@ -184,12 +194,7 @@ foreach {name program} $programs {
         set words {}
         foreach {t v} [dict get $points $pin] { lappend words [format %.9g $t] $v }
         lappend words [format %.9g $stop] [lindex $words end]
-        puts $file "vs_$pin s_$pin 0 pwl("
-        while {[llength $words] > 0} {
-            puts $file "+ [join [lrange $words 0 11] { }]"
-            set words [lrange $words 12 end]
-        }
-        puts $file "+ )"
+        put_pwl $file "vs_$pin s_$pin 0" $words
     }
     puts $file ""
 
@@ -211,12 +216,7 @@ foreach {name program} $programs {
             lappend words [format %.9g [expr {$wake + 0.3e-9 + $i * 50e-12}]] 0
         }
         puts $file "* WAKE TIME POINTS"
-        puts $file "vwake wake_points 0 pwl("
-        while {[llength $words] > 0} {
-            puts $file "+ [join [lrange $words 0 11] { }]"
-            set words [lrange $words 12 end]
-        }
-        puts $file "+ )"
+        put_pwl $file "vwake wake_points 0" $words
         puts $file "rwake wake_points 0 1meg"
         puts $file ""
     }

@@ -74,20 +74,16 @@ A healthy cell holds its node, and a cell whose pull-up is four times too long f
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 06f677d on
-2026-12-26 (8 cores), the first with the column slice, the row decoder and the timer drawn. Every
-macro bench simulates the extracted array, column slices, row decoder and timer, with ctrl and
-sleep as schematics ("drawn periphery" below). kunqcell, the bitcell and each drawn block's own
-configuration ended in `SIGNOFF PASS`; the array's ended in `SIGNOFF FAIL`, because its planted
-strap fault was drawn over a view left from the main build and passed lvs. The layout target now
-starts from an empty folder, and a whole `signoff run signoff/array.toml` after that change ended
-in `SIGNOFF PASS` with the fault caught; `.ci/run` was not run again on that commit.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 48dc2a6 on
+2026-12-26 (8 cores). Every macro bench simulates the extracted array, column slices, row decoder
+and timer, with ctrl and sleep as schematics ("drawn periphery" below). kunqcell, the bitcell, the
+array and each drawn block's own configuration ended in `SIGNOFF PASS`.
 
 | Row | Limit | Result | Where the worst was | Source |
 |---|---|---|---|---|
 | function_tt | 512 bits | 512, one wordline pulse a read | tt | drawn periphery |
 | function | 512 bits | 512 at every corner, one wordline pulse a read | all five corners | drawn periphery |
-| access_time | at most 5 ns | 2.459 ns (2.445 ns at 85 C) | ss_cold, -40 C | drawn periphery |
+| access_time | at most 5 ns | 2.450 ns (2.429 ns at 85 C) | ss_cold, -40 C | drawn periphery |
 | read_mismatch | 4 bits | 4 in every one of 30 seeds; split at SAE at least 451 mV | all five corners | column slice of extracted blocks and cells, decoder path copied with its extracted wire |
 | read_snm | at least 50 mV | 168.9 mV, mean minus 3 sigma of 200, bitlines 166 mV above VDD | ff_hot, 1.08 V | schematic cell |
 | read_snm_1v0 (stretch) | at least 50 mV | 165.3 mV | fs_hot, 1.0 V | schematic cell |
@@ -96,9 +92,9 @@ in `SIGNOFF PASS` with the fault caught; `.ci/run` was not run again on that com
 | qcrit_n_8fc, qcrit_p_8fc (stretch) | at least 8 fC | 10.5 fC, 17.2 fC | fs_hot | extracted cell |
 | weak_write_keep | 1 | 1 in every one of 100 seeds; healthy node at least 945 mV | all five corners | schematic defect cell, extracted column slice |
 | weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic defect cell, extracted column slice |
-| energy | at most 4 pJ | 3.82 pJ (write 2.90, read 4.75) | tt | drawn periphery |
-| leakage | at most 1 uA | 0.772 uA after 20 us | ff_hot | drawn periphery |
-| model_access | at most 15 % | 12.54 %; 8.25 % to 12.54 % over the corners | fs_hot | model against the drawn periphery |
+| energy | at most 4 pJ | 3.83 pJ (write 2.89, read 4.78) | tt | drawn periphery |
+| leakage | at most 1 uA | 0.780 uA after 20 us | ff_hot | drawn periphery |
+| model_access | at most 15 % | 12.17 %; 7.46 % to 12.17 % over the corners | ss_cold | model against the drawn periphery |
 | sequencer_bench | 0 failures | 0 of 463 checks | | sequencer RTL around the model, Icarus |
 | sequencer_reset | 0 unknown bits | 0 of 47 | | sequencer RTL, Icarus |
 | flow_violations | 0 | 0 | | routed sequencer, stock OpenROAD flow |
@@ -107,14 +103,14 @@ in `SIGNOFF PASS` with the fault caught; `.ci/run` was not run again on that com
 | screen_pins (project row) | 32 bits | 32 | tt | drawn periphery, schematic defect cells |
 | input_setup (project row) | 64 bits at 0.5 ns setup | 64 | ss_cold and ff_hot | drawn periphery |
 | input_hold (project row) | 64 bits at 0.3 ns hold | 64 | ss_cold and ff_hot | drawn periphery |
-| leakage_clk_high (project row) | at most 1 uA | 0.773 uA | ff_hot | drawn periphery |
-| leakage_settled (project row) | at most 1 mV/us | 0.0058 mV/us | ff_hot | drawn periphery |
+| leakage_clk_high (project row) | at most 1 uA | 0.781 uA | ff_hot | drawn periphery |
+| leakage_settled (project row) | at most 1 mV/us | 0.0056 mV/us | ff_hot | drawn periphery |
 | standby_wake (project row) | 144 bits | 144 | ss_cold and ff_hot | drawn periphery |
 | strike_qhold, strike_qhold_asleep (project rows) | at least 10.5 fC | 14.8 fC, 14.8 fC | fs_hot | extracted sense amplifier |
 | strike_input, strike_read_done (project rows) | at least 10.5 fC | 12.4 fC (ss_cold), 14.7 fC (fs_hot) | | schematic ctrl |
 | strike_ce_asleep, strike_ce_awake, strike_sleep_state (project rows) | at least 10.5 fC | 40 fC (no upset up to 40), 14.7 fC, 35.2 fC | tt, ss_cold, ss_cold | schematic sleep block |
-| q_after_read (project row) | at most 50 mV | 32.0 mV (23.9 mV at 85 C) | ss_cold, -40 C | drawn periphery |
-| vddp_droop (project row) | at most 60 mV | 53.4 mV (47.7 mV at -40 C) | ss_cold, 85 C | drawn periphery, VDDP as one node |
+| q_after_read (project row) | at most 50 mV | 32.0 mV (24.0 mV at 85 C) | ss_cold, -40 C | drawn periphery |
+| vddp_droop (project row) | at most 60 mV | 53.2 mV (47.8 mV at -40 C) | ss_cold, 85 C | drawn periphery, VDDP as one node |
 | array_lub (project row) | at most 20 um | 1.23 um | | drawn array |
 | array_wide_space_metal1 to 3 (project rows) | 0 | 0 (no line on them is wide) | | drawn array |
 | bitcell: read_current, cell_area | at least 20 uA, at most 16 um2 | 44.1 uA (ss_cold), 15.26 um2 | | extracted cell, `signoff/bitcell.toml` |
@@ -126,7 +122,7 @@ in `SIGNOFF PASS` with the fault caught; `.ci/run` was not run again on that com
 | writedrv: the bitline pulled to 10% of VDD after WDEN | at most 1 ns | 0.275 ns (ss_cold) | | extracted write driver, `signoff/writedrv.toml` |
 
 From a collapsed VDDP the wake is slowest at ss_cold: the sleep block bench (schematic, standalone)
-gives VDDP within 5% of VDD 3.1 ns after CE and ISO released after 3.0 ns, well inside t_wake.
+gives VDDP within 5% of VDD 3.1 ns after CE and ISO released after 2.5 ns, well inside t_wake.
 Q is held by a static latch, so the end of a read moves it by at most 32 mV outside the rails. The
 planted faults of kunqcell are caught: the wordline clamps wired to iso_n by the energy row, a
 header drawn at a quarter of its width by the vddp_droop row (its off current is part of the
@@ -171,30 +167,32 @@ unknown, as the model treats it (`doc/notes/ce-inside-wake.md`).
 
 ## Run time
 
-The drawn periphery and the tighter tolerance of the macro decks have taken the run over its CPU
-budget, and `signoff/pending` lists it. In the CI run of commit 06f677d each function run took
-about 47.5 minutes of one core (14,269 time points at fs_hot), against 12.8 minutes and about 7,600
-points on the schematic periphery. The macro decks now run at reltol 1e-4 with 50 fF on the clock
-pin, because their first wake stopped with a time step too small at every looser setting we tried
-once the column slice was drawn (`doc/notes/convergence.md`), and every macro run simulates the
-extracted blocks with their wire capacitance, about 3,510 PSP devices. The whole CI run of 06f677d took 74.8 minutes of wall time and 520.6 CPU minutes (user time of `.ci/run`, 523.5 with system time) on 8 cores, against the 200 CPU minutes that a 2-core machine can finish within 120 minutes.
+The whole CI run of commit 48dc2a6 took 56.9 minutes of wall time and 370.3 CPU minutes (user
+time of `.ci/run`, 372.7 with system time) on 8 cores, against the 200 CPU minutes that a 2-core
+machine can finish within 120 minutes, so the budget stays open in `signoff/pending`. The CI run
+of 06f677d, the first on the drawn periphery, took 520.6. The function, setup, hold, screen,
+energy and leakage decks now run at reltol 5e-4 again, since ISO is released with a clean edge and
+the stimulus places time points through the first wake (`doc/notes/convergence.md`); the access
+and wake decks and the model bench's macro run stay at 1e-4 for their timing. Every macro run
+simulates the extracted blocks with their wire capacitance, about 3,510 PSP devices, and the
+function bench alone takes about 130 of the CPU minutes (`doc/notes/ci-cpu-time.md`).
 
 The minutes below are the wall time of each bench's runs in that CI run, one ngspice thread each,
 with up to 8 runs at once on 8 cores, so they are close to the CPU time.
 
 | Bench | Runs | Minutes | Each run |
 |---|---|---|---|
-| function | 5 | 237.4 | 47.5 min (14,269 time points at fs_hot) |
-| column_read | 150 | 64.8 | 26 s |
-| weak_write | 500 | 40.6 | 4.9 s |
-| qcrit | 500 | 25.9 | 3.1 s |
-| wake | 2 | 19.7 | 9.9 min |
-| setup, hold | 2 each | 15.1, 15.3 | 7.6 min |
-| snm | 2000 | 14.8 | 0.4 s |
-| access | 2 | 11.7 | 5.8 min |
-| leakage, leakage_high | 1 each | 7.6, 7.0 | |
-| screen, energy | 1 each | 5.1, 4.3 | |
-| strike | 35 | 4.3 | 7.3 s |
+| function | 5 | 128.7 | 25.8 min (8,155 time points at fs_hot) |
+| column_read | 150 | 58.4 | 23 s |
+| weak_write | 500 | 28.3 | 3.3 s |
+| qcrit | 500 | 24.6 | 2.9 s |
+| wake | 2 | 18.3 | 9.2 min |
+| snm | 2000 | 12.5 | 0.4 s |
+| access | 2 | 10.6 | 5.3 min |
+| setup, hold | 2 each | 9.2, 8.6 | 4.5 min |
+| leakage, leakage_high | 1 each | 7.0, 6.5 | |
+| strike | 35 | 4.0 | 6.8 s |
+| screen, energy | 1 each | 3.6, 2.9 | |
 | model, sequencer, flow, kitrules, faults | | not timed by run | the faults check took 5.0 minutes of wall time |
 | the five drawn blocks' configurations | 5 | under 1 each | drc, lvs, extraction and one row each |
 

@@ -17,8 +17,8 @@ Every figure below names its source and its run.
 
 | Run | What it is |
 |---|---|
-| CI 06f677d | the whole `signoff run` of `.ci/run` on a clean clone of commit 06f677d, 2026-12-26, with the column slice, row decoder and timer drawn |
-| CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25, on the schematic periphery; its figures stand where the drawn periphery does not change them: the cell's critical charge, the read margin at 1.0 V, and the weak-write table, whose rows CI 06f677d met again (healthy node at least 945 mV) |
+| CI 48dc2a6 | the whole `signoff run` of `.ci/run` on a clean clone of commit 48dc2a6, 2026-12-26, with the column slice, row decoder and timer drawn |
+| CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25, on the schematic periphery; its figures stand where the drawn periphery does not change them: the cell's critical charge, the read margin at 1.0 V, and the weak-write table, whose rows CI 48dc2a6 met again (healthy node at least 945 mV) |
 | model bench | `signoff sim signoff/kunqcell.toml model --corner C --samples 0` at each corner, the runs that generated `model/params/` |
 | plots | the runs named under each plot, remade by `make plots` |
 
@@ -26,7 +26,7 @@ Every figure below names its source and its run.
 |---|---|
 | extracted layout | the netlist that signoff extracts from a drawn block, with its capacitances |
 | schematic | the hand-written SPICE of a block, with estimated junction areas and wire loads |
-| macro | the extracted array, column slices, row decoder and timer with ctrl and sleep as schematics, as every macro bench of CI 06f677d simulates it; figures of CI 806ba7a had the schematic periphery with estimated wire loads |
+| macro | the extracted array, column slices, row decoder and timer with ctrl and sleep as schematics, as every macro bench of CI 48dc2a6 simulates it; figures of CI 806ba7a had the schematic periphery with estimated wire loads |
 | model | the real-number SystemVerilog model, `model/kunqcell.sv`, with the parameters of its corner |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V,
@@ -55,10 +55,10 @@ power-up is valid. Words hold no defined value until written.
 | Parameter | Min | Max | Source |
 |---|---|---|---|
 | clock period | 20 ns | | the benches run at 50 MHz |
-| setup of A, D, WE, TM_WW and CE to the rising edge | 0.5 ns | | macro, setup bench, 64 of 64 bits at ss_cold and ff_hot, CI 06f677d |
-| hold of the same inputs after the rising edge | 0.3 ns | | macro, hold bench, 64 of 64 bits at ss_cold and ff_hot, CI 06f677d |
-| t_wake, CE high before the first access edge after a sleep | 8 ns | | macro, wake bench, 144 of 144 bits at ss_cold and ff_hot, CI 06f677d |
-| access, rising edge of CLK to the last Q bit | | 2.459 ns | macro, access bench, ss_cold at -40 C (2.445 ns at 85 C), CI 06f677d |
+| setup of A, D, WE, TM_WW and CE to the rising edge | 0.5 ns | | macro, setup bench, 64 of 64 bits at ss_cold and ff_hot, CI 48dc2a6 |
+| hold of the same inputs after the rising edge | 0.3 ns | | macro, hold bench, 64 of 64 bits at ss_cold and ff_hot, CI 48dc2a6 |
+| t_wake, CE high before the first access edge after a sleep | 8 ns | | macro, wake bench, 144 of 144 bits at ss_cold and ff_hot, CI 48dc2a6 |
+| access, rising edge of CLK to the last Q bit | | 2.450 ns | macro, access bench, ss_cold at -40 C (2.429 ns at 85 C), CI 48dc2a6 |
 
 The limit on access is 5 ns at the slow corner. Q of a read is unknown from the rising edge until
 the access time, so a synchronous user samples it at the next rising edge.
@@ -123,10 +123,10 @@ The mode is set by the inputs at the rising edge of CLK.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
-| energy, mean of a 16-bit read and a 16-bit write | 3.82 pJ (read 4.75, write 2.90) | tt | macro, energy bench, CI 06f677d |
-| standby asleep, CE low, clock stopped low | 0.772 uA | ff_hot | macro, leakage bench, settled after 20 us, CI 06f677d |
-| standby asleep, clock stopped high | 0.773 uA | ff_hot | macro, leakage_high bench, CI 06f677d |
-| VDDP droop in the accesses after a wake | 53.4 mV | ss_cold, 85 C | macro, access bench, CI 06f677d |
+| energy, mean of a 16-bit read and a 16-bit write | 3.83 pJ (read 4.78, write 2.89) | tt | macro, energy bench, CI 48dc2a6 |
+| standby asleep, CE low, clock stopped low | 0.780 uA | ff_hot | macro, leakage bench, settled after 20 us, CI 48dc2a6 |
+| standby asleep, clock stopped high | 0.781 uA | ff_hot | macro, leakage_high bench, CI 48dc2a6 |
+| VDDP droop in the accesses after a wake | 53.2 mV | ss_cold, 85 C | macro, access bench, CI 48dc2a6 |
 
 The limits are 4 pJ for the energy and 1 uA asleep at ff_hot. A wake is not an access; the wake
 bench prints its charge (8.9 pC at ff_hot).
@@ -137,7 +137,7 @@ energy and awake current come from the bench's own transistor run of the macro, 
 on a word written before, so they differ from the energy row's sequence. The awake current is
 taken 17 ns after the last access and is not fully settled. The parameters in `model/params/`
 and the two tables of this section come from the model bench runs on the schematic periphery
-and have not been regenerated for the drawn blocks; CI 06f677d runs the model bench on the drawn
+and have not been regenerated for the drawn blocks; CI 48dc2a6 runs the model bench on the drawn
 blocks and holds its access time to the transistors (row model_access).
 
 | Corner | Asleep | Awake, clock stopped low | Read | Write |
@@ -211,7 +211,7 @@ model takes from it (extracted cell, CI 806ba7a, `make plots`).
 Every latch of the periphery that holds state is held to the cells' lowest critical charge,
 10.5 fC. The strike bench puts each latch kind in its holding state as the macro drives it and
 bisects the same pulse to 0.1 fC for off-NMOS and off-PMOS strikes on both of its nodes, at
-1.08 V at every corner; the table gives the lowest (strike bench, CI 06f677d). A figure of 40 fC
+1.08 V at every corner; the table gives the lowest (strike bench, CI 48dc2a6). A figure of 40 fC
 means that no strike up to 40 fC upset the latch.
 
 | Latch | Holds | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
@@ -232,9 +232,9 @@ input latch at ss_cold (`doc/notes/periphery-strike.md`).
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
-| read static noise margin, mean minus 3 sigma of 200 seeds at 1.08 V, bitlines 166 mV above VDD | 168.9 mV | ff_hot | schematic cell, snm bench, CI 06f677d |
+| read static noise margin, mean minus 3 sigma of 200 seeds at 1.08 V, bitlines 166 mV above VDD | 168.9 mV | ff_hot | schematic cell, snm bench, CI 48dc2a6 |
 | the same at 1.0 V, bitlines at VDD | 165.3 mV | fs_hot | schematic cell, CI 806ba7a |
-| bitline split at SAE, far cell, lowest of 30 seeds | 451 mV | sf_cold, every value read right at every corner | column slice of extracted blocks and cells, column_read bench, CI 06f677d |
+| bitline split at SAE, far cell, lowest of 30 seeds | 451 mV | sf_cold, every value read right at every corner | column slice of extracted blocks and cells, column_read bench, CI 48dc2a6 |
 
 The limit on the read margin is 50 mV.
 
@@ -297,7 +297,7 @@ setup, 0.3 ns hold and 8 ns t_wake, and Q as an input valid 5 ns after the edge.
 |---|---|---|
 | bitcell | 3.66 by 4.17 um, 15.26 um2 (pitch 3.6 by 3.6 um) | drawn cell |
 | array with replica column | 62.0 by 72.4 um, 4488.5 um2 | drawn array |
-| column slice, one column: precharge with the equaliser, sense amplifier, write driver | 3.6 um wide; 17.64, 94.82 and 212.06 um2 (signoff's bounding boxes) | drawn blocks, CI 06f677d |
+| column slice, one column: precharge with the equaliser, sense amplifier, write driver | 3.6 um wide; 17.64, 94.82 and 212.06 um2 (signoff's bounding boxes) | drawn blocks, CI 48dc2a6 |
 | row decoder with its 16 wordline drivers | 2739.8 um2 | drawn block |
 | replica timer | 1171.3 um2 | drawn block |
 

@@ -133,8 +133,10 @@ at 1e-4.
 
 ### What is left
 
-The function bench alone takes about 135 CPU minutes at 5e-4, and the sampled benches
-(column_read, weak_write, qcrit and snm) about 145. Those two groups are over 200 before any
-other bench runs, and neither can lose rows, corners, seeds or cycles. The time of a function run
-is set by its time points and by about 3,500 PSP devices, each evaluated at every iteration. The
-budget stays open in signoff/pending with the figure of the latest CI run.
+The CI run of commit 48dc2a6, with attempt 1 and the access deck back at 1e-4, took 370.3 CPU
+minutes (372.7 with system time) and 56.9 minutes of wall time on 8 cores. The function bench took
+128.7 minutes of it (8,155 time points at fs_hot), and the sampled benches column_read,
+weak_write, qcrit and snm 123.8. Those two groups are over 200 before any other bench runs, and
+neither can lose rows, corners, seeds or cycles. The time of a function run is set by its time
+points and by about 3,500 PSP devices, each evaluated at every iteration. The budget stays open in
+signoff/pending.

@@ -1,10 +1,12 @@
 # Energy per access
 
-The energy row is met on the drawn periphery: 3.82 pJ at tt (write 2.90 pJ, read 4.75 pJ)
-against the specification's 4 pJ, from the energy bench through `signoff sim` on the extracted
-column slice, row decoder, timer and array, with ctrl and sleep as schematics (section Attempt 5).
+The energy row is met on the drawn periphery: 3.83 pJ at tt (write 2.89 pJ, read 4.78 pJ)
+against the specification's 4 pJ in the CI run of 48dc2a6, on the extracted column slice, row
+decoder, timer and array, with ctrl and sleep as schematics. The split by block in section Attempt 5 was taken at 3.82 pJ,
+before the macro decks went back from reltol 1e-4 to 5e-4 (doc/notes/convergence.md).
+
 The plan's budget on the drawn periphery is 3.6 pJ, and it is not met. The landed schematic
-periphery gave 3.45 pJ. The split below was taken with gear integration
+periphery gave 3.45 pJ. The first cut's split further down was taken with gear integration
 (3.79 pJ); the macro decks now use trapezoidal integration (doc/notes/convergence.md), which
 reads 0.6% higher than gear at a tight tolerance. The sections below keep the first cut's history.
 
