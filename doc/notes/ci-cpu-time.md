@@ -140,3 +140,8 @@ weak_write, qcrit and snm 123.8. Those two groups are over 200 before any other 
 neither can lose rows, corners, seeds or cycles. The time of a function run is set by its time
 points and by about 3,500 PSP devices, each evaluated at every iteration. The budget stays open in
 signoff/pending.
+
+The CI run of commit 9eb4a7f, which changed only documents and the way the stimulus script writes
+its sources (the stimulus files came out the same), gave every figure of 48dc2a6 again and took
+406.6 CPU minutes (409.4 with system time) and 62.7 minutes of wall time, 10% more than the run of
+48dc2a6 for the same time points.

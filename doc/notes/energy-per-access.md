@@ -2,8 +2,9 @@
 
 The energy row is met on the drawn periphery: 3.83 pJ at tt (write 2.89 pJ, read 4.78 pJ)
 against the specification's 4 pJ in the CI run of 48dc2a6, on the extracted column slice, row
-decoder, timer and array, with ctrl and sleep as schematics. The split by block in section Attempt 5 was taken at 3.82 pJ,
-before the macro decks went back from reltol 1e-4 to 5e-4 (doc/notes/convergence.md).
+decoder, timer and array, with ctrl and sleep as schematics. The split by block in section
+Attempt 6 was taken at 3.82 pJ, before the macro decks went back from reltol 1e-4 to 5e-4
+(doc/notes/convergence.md).
 
 The plan's budget on the drawn periphery is 3.6 pJ, and it is not met. The landed schematic
 periphery gave 3.45 pJ. The first cut's split further down was taken with gear integration
@@ -121,7 +122,7 @@ The energy bench at tt through `signoff sim`, extracted array, gave 3.42 pJ (wri
 setup and hold benches still read 64 of 64 bits at ss_cold and ff_hot, and the screen bench 32 of
 32 at tt.
 
-## Attempt 5: the drawn periphery
+## Attempt 6: the drawn periphery
 
 Several changes came together, each measured with the energy bench at tt through `signoff sim`.
 
