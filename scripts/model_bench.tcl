@@ -153,6 +153,24 @@ proc run_deck {name includes params expected} {
     return $figures
 }
 
+# MODEL READS
+# Compiles the model with the parameter file in params_dir and times its two reads. Icarus takes an
+# include from the working folder before its -I folders, so it runs in params_dir.
+proc model_reads {params_dir dir name} {
+    global root
+    set program [file join [file normalize $dir] model_read_$name.vvp]
+    set here [pwd]
+    cd $params_dir
+    set status [catch {exec iverilog -g2012 -I . -o $program [file join $root model kunqcell.sv] \
+        [file join $root tb model_read.sv] 2>@1} output]
+    cd $here
+    if {$status} { fail "iverilog with the $name parameters: $output" }
+    if {[catch {exec vvp -n $program 2>@1} output]} { fail "vvp with the $name parameters: $output" }
+    set model [figures_of $output "vvp with the $name parameters"]
+    need $model {model_q_rise_ns model_q_fall_ns} "vvp with the $name parameters"
+    return $model
+}
+
 proc main {} {
     global root env
 
@@ -253,20 +271,19 @@ proc main {} {
     }
 
     # MODEL IN ICARUS
-    set program [file join $dir model_read.vvp]
-    if {[catch {exec iverilog -g2012 -I $dir -o $program [file join $root model kunqcell.sv] \
-            [file join $root tb model_read.sv] 2>@1} output]} {
-        fail "iverilog: $output"
-    }
-    if {[catch {exec vvp -n $program 2>@1} output]} { fail "vvp: $output" }
-    set model [figures_of $output vvp]
-    need $model {model_q_rise_ns model_q_fall_ns} vvp
+    # Once with the parameters just derived, and once with the committed ones that the model ships
+    # with, both against the same transistor reads.
+    set model [model_reads $dir $dir derived]
+    set shipped [model_reads [file dirname $committed] $dir shipped]
 
     # FIGURES
-    set reads [list [list [dict get $model model_q_rise_ns] [dict get $lastq access_q_rise_ns]] \
-        [list [dict get $model model_q_fall_ns] [dict get $lastq access_q_fall_ns]]]
-    puts [format "access_error_pct = %.2f" [access_error_pct $reads]]
-    puts [format "model_access_ns = %.4f" [worst [list [dict get $model model_q_rise_ns] [dict get $model model_q_fall_ns]]]]
+    foreach {prefix reads} [list "" $model shipped_ $shipped] {
+        set pairs [list [list [dict get $reads model_q_rise_ns] [dict get $lastq access_q_rise_ns]] \
+            [list [dict get $reads model_q_fall_ns] [dict get $lastq access_q_fall_ns]]]
+        puts [format "%saccess_error_pct = %.2f" $prefix [access_error_pct $pairs]]
+        puts [format "%smodel_access_ns = %.4f" $prefix \
+            [worst [list [dict get $reads model_q_rise_ns] [dict get $reads model_q_fall_ns]]]]
+    }
     puts [format "macro_access_ns = %.4f" [dict get $lastq access_ns]]
     foreach {name value} $figures { puts [format "%s = %.5g" $name $value] }
     foreach name {access_q_rise_ns access_q_fall_ns} {

@@ -77,6 +77,34 @@ test error-bad-time {a macro time that is not above 0 fails} -body {
     catch {access_error_pct {{1.0 0}}}
 } -result 1
 
+# MODEL READS
+# The model's two reads take 2.0 ns with the case's parameters. A file of the same name with
+# T_RWL_NS at 0.5 ns, in the working folder, must not be taken instead.
+test reads-known {the named parameters are compiled, not a file in the working folder} -setup {
+    set work [makeDirectory model_reads_work]
+    set decoy [open [file join $work kunqcell_params.svh] w]
+    set case [open [file join $cases model_reads kunqcell_params.svh]]
+    puts $decoy [string map {"T_RWL_NS = 1.0;" "T_RWL_NS = 0.5;"} [read $case]]
+    close $case
+    close $decoy
+    set here [pwd]
+    cd $work
+} -body {
+    set reads [model_reads [file join $cases model_reads] $work known]
+    list [near [dict get $reads model_q_rise_ns] 2.0] [near [dict get $reads model_q_fall_ns] 2.0]
+} -cleanup {
+    cd $here
+    removeDirectory model_reads_work
+} -result {1 1}
+
+test reads-missing {a parameter folder without the file fails} -setup {
+    set work [makeDirectory model_reads_empty]
+} -body {
+    catch {model_reads $work $work missing}
+} -cleanup {
+    removeDirectory model_reads_empty
+} -result 1
+
 # REPLICA, SPLIT AND STANDBY
 test replica-known {30 fF over 0.6 V at four cells of 50 uA is 0.09 ns} -body {
     near [replica_ns 30 1.2 0.6 4 50] 0.09
