@@ -44,9 +44,10 @@ xtimer 0 rbl 0 vdd timer_rwl timer_sae timer_kill_n timer_saeq timer_saeq_n vdd 
 
 * DATA COLUMN PERIPHERY
 * Precharge, equaliser and write driver off, and the sense amplifier open to the bitlines before
-* SAE, so its latch nodes follow them. D is high, as in the macro run's reads.
+* SAE, so its latch nodes follow them. D is high, as in the macro run's reads, and PRE is low, as
+* through every access.
 xpre0 bl0 vdd pcb_bl0 pcb_blb0 vdd vdd precharge
-xwd0 bl0 vdd vdd vdd 0 0 0 vdd vdd pcb_bl0 pcb_blb0 vdd vdd 0 writedrv
+xwd0 bl0 vdd vdd 0 0 0 0 vdd vdd pcb_bl0 pcb_blb0 vdd vdd 0 writedrv
 xsa0 bl0 vdd 0 0 0 vdd q0 vdd vdd 0 senseamp
 
 .control
