@@ -255,6 +255,12 @@ yet; they stay open until it is, and no row of the specification waits on them.
        at every corner, and each latch's weakest corner ran 30 seeds once: the lowest was 11.2 fC
        (input latch, ss_cold) (``doc/notes/periphery-strike.md``).
      - ``strike`` rows at every corner.
+   * - R25
+     - The committed model parameters predated the drawn periphery and read 38 to 42% fast, since
+       the bench judged only the ones it had just derived.
+     - serious
+     - The bench also compiles ``model/params/``, regenerated on the drawn periphery.
+     - row ``model_access_shipped``.
    * - M1
      - The read-margin bench held its bitlines at VDD, and the read margin is worst at ff_hot,
        where the access bench does not run.

@@ -77,7 +77,9 @@ A healthy cell holds its node, and a cell whose pull-up is four times too long f
 The figures below come from one whole run of `.ci/run` on a clean clone of commit 48dc2a6 on
 2026-12-26 (8 cores). Every macro bench simulates the extracted array, column slices, row decoder
 and timer, with ctrl and sleep as schematics ("drawn periphery" below). kunqcell, the bitcell, the
-array and each drawn block's own configuration ended in `SIGNOFF PASS`.
+array and each drawn block's own configuration ended in `SIGNOFF PASS`. The two model rows come
+from a whole `signoff run signoff/kunqcell.toml` on a clean clone of commit bec35a6 ("run
+bec35a6"), whose model bench generated `model/params/`.
 
 | Row | Limit | Result | Where the worst was | Source |
 |---|---|---|---|---|
@@ -94,7 +96,8 @@ array and each drawn block's own configuration ended in `SIGNOFF PASS`.
 | weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic defect cell, extracted column slice |
 | energy | at most 4 pJ | 3.83 pJ (write 2.89, read 4.78) | tt | drawn periphery |
 | leakage | at most 1 uA | 0.780 uA after 20 us | ff_hot | drawn periphery |
-| model_access | at most 15 % | 12.17 %; 7.46 % to 12.17 % over the corners | ss_cold | model against the drawn periphery |
+| model_access | at most 15 % | 14.46 %; 11.54 % to 14.46 % over the corners | ss_cold | model against the drawn periphery, run bec35a6 |
+| model_access_shipped (project row) | at most 15 % | 14.46 %; 11.54 % to 14.46 % over the corners | ss_cold | model with its committed parameters against the drawn periphery, run bec35a6 |
 | sequencer_bench | 0 failures | 0 of 463 checks | | sequencer RTL around the model, Icarus |
 | sequencer_reset | 0 unknown bits | 0 of 47 | | sequencer RTL, Icarus |
 | flow_violations | 0 | 0 | | routed sequencer, stock OpenROAD flow |
@@ -193,7 +196,8 @@ with up to 8 runs at once on 8 cores, so they are close to the CPU time.
 | leakage, leakage_high | 1 each | 7.0, 6.5 | |
 | strike | 35 | 4.0 | 6.8 s |
 | screen, energy | 1 each | 3.6, 2.9 | |
-| model, sequencer, flow, kitrules, faults | | not timed by run | the faults check took 5.0 minutes of wall time |
+| model | 5 | 15.6 | 3.1 min, in the whole signoff run of bec35a6 |
+| sequencer, flow, kitrules, faults | | not timed by run | the faults check took 5.0 minutes of wall time |
 | the five drawn blocks' configurations | 5 | under 1 each | drc, lvs, extraction and one row each |
 
 Before the periphery was drawn, the CI run of commit 85fdb83 took 27.0 minutes and 175.2 CPU

@@ -19,7 +19,7 @@ Every figure below names its source and its run.
 |---|---|
 | CI 48dc2a6 | the whole `signoff run` of `.ci/run` on a clean clone of commit 48dc2a6, 2026-12-26, with the column slice, row decoder and timer drawn |
 | CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25, on the schematic periphery; its figures stand where the drawn periphery does not change them: the cell's critical charge, the read margin at 1.0 V, and the weak-write table, whose rows CI 48dc2a6 met again (healthy node at least 945 mV) |
-| model bench | `signoff sim signoff/kunqcell.toml model --corner C --samples 0` at each corner, the runs that generated `model/params/` |
+| run bec35a6 | a whole `signoff run signoff/kunqcell.toml` on a clean clone of commit bec35a6, 2026-12-26, on the same drawn periphery as CI 48dc2a6; its model bench generated `model/params/` |
 | plots | the runs named under each plot, remade by `make plots` |
 
 | Source | Meaning |
@@ -131,24 +131,22 @@ The mode is set by the inputs at the rising edge of CLK.
 The limits are 4 pJ for the energy and 1 uA asleep at ff_hot. A wake is not an access; the wake
 bench prints its charge (8.9 pC at ff_hot).
 
-The model carries power at every corner (model bench, `model/params/`). Its sleep current is
-summed from block runs (the cells, the sleep block with its header, the sense columns), and its
-energy and awake current come from the bench's own transistor run of the macro, whose write lands
-on a word written before, so they differ from the energy row's sequence. The awake current is
-taken 17 ns after the last access and is not fully settled. The parameters in `model/params/`
-and the two tables of this section come from the model bench runs on the schematic periphery
-and have not been regenerated for the drawn blocks; CI 48dc2a6 runs the model bench on the drawn
-blocks and holds its access time to the transistors (row model_access).
+The model carries power at every corner, with the parameters in `model/params/` that the model
+bench of run bec35a6 generated on the drawn periphery. Its sleep current is summed from block
+runs (the cells, the sleep block with its header, the sense columns), and its energy and awake
+current come from the bench's own transistor run of the macro, whose write lands on a word
+written before, so they differ from the energy row's sequence. The awake current is taken 17 ns
+after the last access and is not fully settled.
 
 | Corner | Asleep | Awake, clock stopped low | Read | Write |
 |---|---|---|---|---|
-| tt | 0.019 uA | 0.52 uA | 3.87 pJ | 3.28 pJ |
-| ss_cold | 0.001 uA | 0.13 uA | 3.00 pJ | 2.60 pJ |
-| ff_hot | 0.79 uA | 4.16 uA | 5.26 pJ | 4.30 pJ |
-| sf_cold | 0.006 uA | 0.15 uA | 2.92 pJ | 2.58 pJ |
-| fs_hot | 0.20 uA | 0.86 uA | 3.13 pJ | 2.60 pJ |
+| tt | 0.020 uA | 0.35 uA | 4.42 pJ | 3.54 pJ |
+| ss_cold | 0.001 uA | 0.11 uA | 3.49 pJ | 2.67 pJ |
+| ff_hot | 0.81 uA | 4.20 uA | 5.74 pJ | 4.62 pJ |
+| sf_cold | 0.006 uA | 0.13 uA | 3.50 pJ | 2.77 pJ |
+| fs_hot | 0.20 uA | 0.80 uA | 3.60 pJ | 2.85 pJ |
 
-The block sum at ff_hot, 0.79 uA, is 10% above the macro's 0.719 uA.
+The block sum at ff_hot, 0.81 uA, is 3.9% above the macro's 0.780 uA (leakage row, run bec35a6).
 
 ## Model
 
@@ -162,19 +160,22 @@ screen with the task `mark_weak`, and a strike of a given charge is applied with
 Its access time is built from block figures of the same corner, never fitted to the macro:
 RWL rises T_RWL_NS after CLK, four replica cells discharge the replica bitline's capacitance at
 the cell's read current down to the detector's trip level, SAE follows, and the sense amplifier
-drives Q. The model bench times the same reads on the transistor macro at each corner (row
-model_access, at most 15%):
+drives Q. The model bench times the same reads on the transistor macro at each corner and
+compiles the model both with the parameters it has just derived and with those in
+`model/params/` (rows model_access and model_access_shipped, at most 15%). `model/params/` was
+generated from run bec35a6, so both rows read the same there:
 
 | Corner | Model | Macro, last Q bit | Error |
 |---|---|---|---|
-| tt | 0.893 ns | 0.980 ns | 8.9% |
-| ss_cold | 1.410 ns | 1.566 ns | 10.0% |
-| ff_hot | 0.652 ns | 0.709 ns | 8.1% |
-| sf_cold | 1.150 ns | 1.253 ns | 8.2% |
-| fs_hot | 1.136 ns | 1.271 ns | 10.6% |
+| tt | 1.298 ns | 1.499 ns | 13.41% |
+| ss_cold | 2.096 ns | 2.450 ns | 14.46% |
+| ff_hot | 0.933 ns | 1.055 ns | 11.54% |
+| sf_cold | 1.669 ns | 1.919 ns | 13.01% |
+| fs_hot | 1.675 ns | 1.945 ns | 13.90% |
 
-The model is fast at every corner, because it starts the replica current at the middle of RWL's
-rise and drives RBL past the trip level at a constant slope (`doc/notes/model-access.md`).
+The model is fast at every corner. At ss_cold 198 of its 354 ps come from SAE to the last Q bit,
+which the sense run times on one amplifier with a straight bitline split, and the rest from RWL,
+the replica bitline and the detector (`doc/notes/model-access.md`).
 
 ## Reliability
 

@@ -2,8 +2,9 @@
 
 The model's access time is T_RWL_NS + C_RBL_FF (VDD_V - V_TRIP_V) / (N_REPLICA I_READ_UA) +
 T_SAE_NS + T_SENSE_NS, each term from a block run of the model bench at the same corner. The bench
-also times the same two reads on the transistor macro, and row model_access holds the difference
-to 15%.
+also times the same two reads on the transistor macro. Row model_access holds the difference to
+15% for the parameters that the bench has just derived, and row model_access_shipped for those
+committed in `model/params/`.
 
 ## First runs
 
@@ -26,27 +27,58 @@ to 15%.
 
 ## Result
 
-`signoff sim signoff/kunqcell.toml model --corner C --samples 0`, on the design of commit 806ba7a:
+The model bench in the whole signoff run of commit bec35a6 (2026-12-26, drawn periphery), which
+generated `model/params/`. The last four columns split the gap between the macro and the model,
+term by term, in ps: RWL after CLK, RBL from RWL to the trip level, SAE after the trip, and the
+last Q bit after SAE.
 
-| Corner | Model (ns) | Macro, last Q bit (ns) | Error |
-|---|---|---|---|
-| tt | 0.893 | 0.980 | 8.9% |
-| ss_cold | 1.410 | 1.566 | 10.0% |
-| ff_hot | 0.652 | 0.709 | 8.1% |
-| sf_cold | 1.150 | 1.253 | 8.2% |
-| fs_hot | 1.136 | 1.271 | 10.6% |
+| Corner | Model (ns) | Macro, last Q bit (ns) | Error | RWL | Replica | SAE | Sense |
+|---|---|---|---|---|---|---|---|
+| tt | 1.298 | 1.499 | 13.41% | 24 | 43 | 22 | 113 |
+| ss_cold | 2.096 | 2.450 | 14.46% | 44 | 76 | 36 | 198 |
+| ff_hot | 0.933 | 1.055 | 11.54% | 15 | 25 | 14 | 67 |
+| sf_cold | 1.669 | 1.919 | 13.01% | 33 | 55 | 25 | 137 |
+| fs_hot | 1.675 | 1.945 | 13.90% | 33 | 55 | 32 | 150 |
 
-The model is 8 to 11% fast at every corner, for two reasons that the bench's node timings show:
+The model is 11.5 to 14.5% fast at every corner, and every term is short:
 
-- The replica time is 30 to 50 ps short. RWL takes about 0.1 ns to rise, so the replica cells'
-  current ramps in, while the model starts the full read current at RWL's half-supply point.
-- T_SAE_NS is 21 to 58 ps short. In the macro RBL slows below the trip level and VDDP droops about
-  35 mV at tt, while the SAE deck drives RBL with a straight ramp on a steady supply.
+- The sense term is the largest. The sense run gives one amplifier the split of a constant read
+  current into the bitline, 742 mV at ss_cold, where the column_read bench of the same run sees
+  485 to 626 mV at SAE over 30 seeds, and drives SAE from a kit buffer on a steady supply. We have
+  not split this gap further.
+- The replica time is short because RWL takes about 0.1 ns to rise, so the replica cells' current
+  ramps in, while the model starts the full read current at RWL's half-supply point.
+- T_SAE_NS is short because RBL slows below the trip level and VDDP droops in the macro, while
+  the SAE deck drives RBL with a straight ramp on a steady supply.
 
-We left both in the model rather than fit a factor to the macro. A term for the RWL rise time, or
-a block run of the replica column with its driver, would close most of the gap.
+We left these in the model rather than fit a factor to the macro. At ss_cold the margin to the
+15% limit is 0.5 points, so a periphery change that slows the sense path moves this row first.
 
-Each corner costs about 100 CPU seconds, about 22 for the block decks and 80 for the macro run.
+Each corner costs about 190 CPU seconds in run bec35a6, most of it the macro run.
+
+## Parameters older than the drawn periphery
+
+Until commit bec35a6 the committed `model/params/` came from the model bench on the schematic
+periphery of commit 806ba7a. The replica timer was then made to track the drawn decoder, which
+made RWL later, and the committed T_RWL_NS stayed at 0.715 ns at ss_cold, against 1.362 ns from
+the read-path run of run bec35a6 (RWL 1.406 ns after CLK in its macro run). The model compiled with the committed files read 38.18 to 42.46% fast (1.410 ns against
+2.450 ns at ss_cold) in run bec35a6. Row model_access did not see it, because the bench compiled
+the model only with the parameters it had just derived in its run folder. The bench now compiles
+the model with `model/params/<corner>` as well, and row model_access_shipped holds that to 15%.
+
+Icarus takes an include from its working folder before its -I folders. The bench runs in its run
+folder, beside the derived `kunqcell_params.svh`, so a plain -I to `model/params/<corner>` would
+have compiled the derived file again. Each compile now runs in the folder of its own parameter
+file, and a test puts a decoy file in the working folder.
+
+## Bitline capacitance with the precharge on
+
+When the write driver's precharge gate became one complex gate, its input PRE_N became PRE,
+active high, and the capacitance deck kept the pin at VDD. BL0's precharge was on through the
+ramp, and its current read as capacitance: C_BL_FF was 324 fF at ss_cold. It sets the split that
+the sense run is given, so the sense run saw 68 mV and T_SENSE_NS came out 56 ps slower, which
+hid part of the gap above (12.17% at ss_cold, against 14.46% now). PRE is now low in that deck,
+as through every access, and C_BL_FF is 29.9 fF at ss_cold.
 
 ## The planted header fault
 
