@@ -290,3 +290,9 @@ yet; they stay open until it is, and no row of the specification waits on them.
      - minor
      - Open: it runs on the assembled macro.
      - the assembled macro's kit-rule rows (not built yet).
+   * - M6
+     - The datasheet's energy named no data pattern, though D changing in a read gives 4.07 pJ,
+       and its read times were of the schematic periphery.
+     - minor
+     - Both now name their conditions and runs.
+     - none (documents).

@@ -94,7 +94,7 @@ bec35a6"), whose model bench generated `model/params/`.
 | qcrit_n_8fc, qcrit_p_8fc (stretch) | at least 8 fC | 10.5 fC, 17.2 fC | fs_hot | extracted cell |
 | weak_write_keep | 1 | 1 in every one of 100 seeds; healthy node at least 945 mV | all five corners | schematic defect cell, extracted column slice |
 | weak_write_flip | 1 | 1 in every one of 100 seeds | all five corners | schematic defect cell, extracted column slice |
-| energy | at most 4 pJ | 3.83 pJ (write 2.89, read 4.78) | tt | drawn periphery |
+| energy | at most 4 pJ | 3.83 pJ (write 2.89, read 4.78): one word written from 0x0000 to 0xffff and read back, D held through the read, each Q loaded by a kit inverter and 10 fF, each access charged from the input change that sets it up to that of the next | tt | drawn periphery |
 | leakage | at most 1 uA | 0.780 uA after 20 us | ff_hot | drawn periphery |
 | model_access | at most 15 % | 14.46 %; 11.54 % to 14.46 % over the corners | ss_cold | model against the drawn periphery, run bec35a6 |
 | model_access_shipped (project row) | at most 15 % | 14.46 %; 11.54 % to 14.46 % over the corners | ss_cold | model with its committed parameters against the drawn periphery, run bec35a6 |

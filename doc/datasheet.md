@@ -83,12 +83,16 @@ Q is unknown (xx) from the rising edge of a read to the access time. Inputs chan
 phase, outside the setup and hold window, and CE rises at least t_wake before the first access
 edge after a sleep.
 
-![Reads at ss_cold](plot-read.png)
+![Reads at ss_cold, schematic periphery](plot-read.png)
 
-A read of a 1 and of a 0 at ss_cold, -40 C (macro, a rerun of the access deck with more nodes
-saved, `make plots`). SAE comes 1.20 ns after CLK with the bitlines split by 286 to 312 mV, and Q0
-follows at 1.56 ns. The read wordline falls about 0.2 ns after SAE, ended at its row driver by the
-replica detector.
+A read of a 1 and of a 0 at ss_cold, -40 C, on the schematic periphery of commit 85fdb83 with the
+extracted array (a rerun of the access deck with more nodes saved, `make plots`). The plot shows
+the order of a read, not the times of the macro as it ships: the read wordline and the wordline
+rise, the replica bitline falls to its detector, SAE fires, the wordline is ended at its row
+driver by the replica detector, and Q follows. On the macro at the same corner SAE
+comes 1.86 ns after CLK (the model bench's transistor run, run bec35a6), the column_read bench
+splits the bitlines by 485 to 626 mV at SAE over 30 seeds (run bec35a6), and the last Q bit is
+valid 2.450 ns after CLK (access bench, CI 48dc2a6).
 
 ## Modes
 
@@ -123,10 +127,14 @@ The mode is set by the inputs at the rising edge of CLK.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
-| energy, mean of a 16-bit read and a 16-bit write | 3.83 pJ (read 4.78, write 2.89) | tt | macro, energy bench, CI 48dc2a6 |
+| energy, mean of a 16-bit read and a 16-bit write: one word written from 0x0000 to 0xffff and read back, D held through the read, each Q loaded by a kit inverter and 10 fF, each access charged from the input change that sets it up to that of the next | 3.83 pJ (read 4.78, write 2.89) | tt | macro, energy bench, CI 48dc2a6 |
 | standby asleep, CE low, clock stopped low | 0.780 uA | ff_hot | macro, leakage bench, settled after 20 us, CI 48dc2a6 |
 | standby asleep, clock stopped high | 0.781 uA | ff_hot | macro, leakage_high bench, CI 48dc2a6 |
 | VDDP droop in the accesses after a wake | 53.2 mV | ss_cold, 85 C | macro, access bench, CI 48dc2a6 |
+
+With D changing during the read as well the mean exceeds the 4 pJ limit, since the input latches
+are open while CLK is low: with every D bit toggling in the read it is 4.07 pJ (read 5.26 pJ, the
+energy deck at tt with that stimulus, `signoff sim` on commit bec35a6).
 
 The limits are 4 pJ for the energy and 1 uA asleep at ff_hot. A wake is not an access; the wake
 bench prints its charge (8.9 pC at ff_hot).
