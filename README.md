@@ -88,7 +88,7 @@ bec35a6"), whose model bench generated `model/params/`.
 | access_time | at most 5 ns | 2.450 ns (2.429 ns at 85 C) | ss_cold, -40 C | drawn periphery |
 | read_mismatch | 4 bits | 4 in every one of 30 seeds; split at SAE at least 451 mV | all five corners | column slice of extracted blocks and cells, decoder path copied with its extracted wire |
 | read_snm | at least 50 mV | 168.9 mV, mean minus 3 sigma of 200, bitlines 166 mV above VDD | ff_hot, 1.08 V | schematic cell |
-| read_snm_1v0 (stretch) | at least 50 mV | 165.3 mV | fs_hot, 1.0 V | schematic cell |
+| read_snm_1v0 (stretch) | at least 50 mV | 160.3 mV, bitlines 166 mV above VDD | ff_hot, 1.0 V | schematic cell, run bec35a6 |
 | qcrit_n | at least 5 fC | 10.5 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 10 | extracted cell |
 | qcrit_p | at least 5 fC | 17.2 fC, lowest of 100 seeds, both stored values | fs_hot, 1.08 V, seed 61 | extracted cell |
 | qcrit_n_8fc, qcrit_p_8fc (stretch) | at least 8 fC | 10.5 fC, 17.2 fC | fs_hot | extracted cell |

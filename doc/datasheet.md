@@ -18,7 +18,7 @@ Every figure below names its source and its run.
 | Run | What it is |
 |---|---|
 | CI 48dc2a6 | the whole `signoff run` of `.ci/run` on a clean clone of commit 48dc2a6, 2026-12-26, with the column slice, row decoder and timer drawn |
-| CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25, on the schematic periphery; its figures stand where the drawn periphery does not change them: the cell's critical charge, the read margin at 1.0 V, and the weak-write table, whose rows CI 48dc2a6 met again (healthy node at least 945 mV) |
+| CI 806ba7a | the whole `signoff run` of `.ci/run` on a clean clone of commit 806ba7a, 2026-12-25, on the schematic periphery; its figures stand where the drawn periphery does not change them: the cell's critical charge and the weak-write table, whose rows CI 48dc2a6 met again (healthy node at least 945 mV) |
 | run bec35a6 | a whole `signoff run signoff/kunqcell.toml` on a clean clone of commit bec35a6, 2026-12-26, on the same drawn periphery as CI 48dc2a6; its model bench generated `model/params/` |
 | plots | the runs named under each plot, remade by `make plots` |
 
@@ -242,7 +242,7 @@ input latch at ss_cold (`doc/notes/periphery-strike.md`).
 | Figure | Value | Where | Source |
 |---|---|---|---|
 | read static noise margin, mean minus 3 sigma of 200 seeds at 1.08 V, bitlines 166 mV above VDD | 168.9 mV | ff_hot | schematic cell, snm bench, CI 48dc2a6 |
-| the same at 1.0 V, bitlines at VDD | 165.3 mV | fs_hot | schematic cell, CI 806ba7a |
+| the same at 1.0 V | 160.3 mV | ff_hot | schematic cell, snm bench, run bec35a6 |
 | bitline split at SAE, far cell, lowest of 30 seeds | 451 mV | sf_cold, every value read right at every corner | column slice of extracted blocks and cells, column_read bench, CI 48dc2a6 |
 
 The limit on the read margin is 50 mV.
@@ -251,7 +251,7 @@ The limit on the read margin is 50 mV.
 
 The read butterfly of the schematic cell at fs_hot, 1.08 V, without mismatch: 207.6 mV (`make
 plots`, a run of the snm deck through `signoff sim`). With mismatch the lowest corner at 1.08 V is
-ff_hot, 174.1 mV, against 175.2 mV at fs_hot.
+ff_hot, 168.9 mV, against 170.3 mV at fs_hot (run bec35a6).
 
 ### Weak-write screen
 
