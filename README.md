@@ -180,6 +180,11 @@ and wake decks and the model bench's macro run stay at 1e-4 for their timing. Ev
 simulates the extracted blocks with their wire capacitance, about 3,510 PSP devices, and the
 function bench alone takes about 130 of the CPU minutes (`doc/notes/ci-cpu-time.md`).
 
+The CI run of commit 557fd8c, on the same decks with the model bench's second compile of the
+model, took 33.2 minutes of wall time and 208.0 CPU minutes (210.3 with system time) on the
+8 cores of another machine. Its function bench took 79.8 minutes against 128.7 and its sampled
+benches 58.6 against 123.8, so the difference is the machine's, and the run is still over 200.
+
 The minutes below are the wall time of each bench's runs in that CI run, one ngspice thread each,
 with up to 8 runs at once on 8 cores, so they are close to the CPU time.
 

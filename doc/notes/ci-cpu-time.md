@@ -145,3 +145,9 @@ The CI run of commit 9eb4a7f, which changed only documents and the way the stimu
 its sources (the stimulus files came out the same), gave every figure of 48dc2a6 again and took
 406.6 CPU minutes (409.4 with system time) and 62.7 minutes of wall time, 10% more than the run of
 48dc2a6 for the same time points.
+
+The CI run of commit 557fd8c, whose decks are those of 48dc2a6 but for the model bench's second
+compile of the model (about a second a corner), took 208.0 CPU minutes (210.3 with system time)
+and 33.2 minutes of wall time on the 8 cores of another machine. The function bench took 79.8
+minutes and the sampled benches 58.6, both about 0.6 of their time in the run of 48dc2a6, so the
+machine sets most of the spread between runs. It is still over 200, and the pending row stays.
