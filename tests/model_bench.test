@@ -82,11 +82,8 @@ test error-bad-time {a macro time that is not above 0 fails} -body {
 # T_RWL_NS at 0.5 ns, in the working folder, must not be taken instead.
 test reads-known {the named parameters are compiled, not a file in the working folder} -setup {
     set work [makeDirectory model_reads_work]
-    set decoy [open [file join $work kunqcell_params.svh] w]
-    set case [open [file join $cases model_reads kunqcell_params.svh]]
-    puts $decoy [string map {"T_RWL_NS = 1.0;" "T_RWL_NS = 0.5;"} [read $case]]
-    close $case
-    close $decoy
+    makeFile [string map {"T_RWL_NS = 1.0;" "T_RWL_NS = 0.5;"} \
+        [read_text [file join $cases model_reads kunqcell_params.svh]]] kunqcell_params.svh $work
     set here [pwd]
     cd $work
 } -body {
